@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# gen_battery.py    battery cell schematic generator
+# -----------------------------------------------------------------------------
+
+from schematic import Sch
+s = Sch('isebuf_battery', 'floating battery with trimmed replica resistor', 'gen_battery.py')
+for i, p in enumerate('vdd vss x y v1 bforce ngate pgate trim0 trim1 trim2 trim3'.split()):
+    s.iopin(-600, -560 + 40 * i, p)
+
+s.text('Ir sources', -40, -560, 0.3)
+for i in range(4):
+    s.mos('pmos', f'MSRC{i + 1}', 250 * i, -400, 'x', 'pgate', 'vdd', 'vdd', '2u', '4u',
+          note='L = 4 um for matching\nand output resistance' if i == 0 else None)
+
+s.text('R', 1000, -560, 0.3)
+chain = ['x', 'r1', 'r2', 'r3', 'y']
+for i in range(4):
+    s.res(f'R{i + 1}', 1000, -400 + 100 * i, chain[i], chain[i + 1], '1u', '96u',
+          note='25 kOhm unit, same strip\nas R\', 100 kOhm in all' if i == 0 else None)
+
+s.text('Ir sinks', -40, -160, 0.3)
+for i in range(4):
+    s.mos('nmos', f'MSNK{i + 1}', 250 * i, 0, 'y', 'ngate', 'vss', 'vss', '1u', '4u',
+          note='L = 4 um for matching' if i == 0 else None)
+
+s.text('Ir\' source and sink', 1340, -560, 0.3)
+s.mos('pmos', 'MSRCP', 1400, -400, 'v1', 'pgate', 'vdd', 'vdd', '2u', '4u', note='one source unit, so M1\nkeeps carrying I1')
+s.mos('nmos', 'MSNKP', 1400, 0, 'bforce', 'ngate', 'vss', 'vss', '1u', '4u', note='one sink unit, Ir = 4 Ir\'')
+
+s.text('R\', 15 fixed units', 1660, -560, 0.3)
+taps = ['v1'] + [f'rp{i}' for i in range(1, 15)] + ['tap3']
+for i in range(15):
+    s.res(f'RP{i + 1}', 1700 + 250 * (i // 7), -400 + 100 * (i % 7), taps[i], taps[i + 1], '1u', '96u')
+
+s.text('Trim segments', 2410, -560, 0.3)
+segments = [('RT3', 'tap3', 'tap2', '96u'), ('RT2', 'tap2', 'tap1', '48u'),
+            ('RT1', 'tap1', 'tap0', '24u'), ('RT0', 'tap0', 'bforce', '12u')]
+for i, (name, p, m, l) in enumerate(segments):
+    s.res(name, 2450, -400 + 100 * i, p, m, '1u', l)
+s.text('1, 1/2, 1/4 and 1/8 unit,\nsmallest at bforce where\nthe switch drive is largest.\nRange about +-18 % of IQ', 2410, 100)
+
+s.text('Trim switches', 2710, -560, 0.3)
+switches = [('tap3', 'tap2'), ('tap2', 'tap1'), ('tap1', 'tap0'), ('tap0', 'bforce')]
+for n, (d, src) in zip((3, 2, 1, 0), switches):
+    s.mos('nmos', f'MSW{n}', 2750, -400 + 160 * (3 - n), d, f'trimb{n}', src, 'vss', '16u' if n == 0 else '8u', '0.4u',
+          note='16 um: Ron under a tenth of the\n3.1 kOhm LSB at ss, -10 C, 1.08 V.\nL = 0.4 um for a low threshold' if n == 0 else None)
+
+s.text('Trim inverters', 3090, -560, 0.3)
+for k, n in enumerate(range(4)):
+    x = 3150 + 250 * k
+    s.mos('pmos', f'MIP{n}', x, -400, f'trimb{n}', f'trim{n}', 'vdd', 'vdd', '1u', '0.13u')
+    s.mos('nmos', f'MIN{n}', x, -220, f'trimb{n}', f'trim{n}', 'vss', 'vss', '0.5u', '0.13u')
+s.text('static logic, minimum size', 3090, -120)
+
+s.text('Wire capacitance', -40, 180, 0.3)
+nets = [(n, '1f', 5) for n in ['r1', 'r2', 'r3'] + taps[1:15]]
+nets += [(n, '2f', 10) for n in ['tap3', 'tap2', 'tap1', 'tap0']]
+nets += [(f'trimb{n}', '2f', 10) for n in range(4)]
+for i, (net, c, um) in enumerate(nets):
+    s.wirecap(net, 200 * (i % 12), 300 + 220 * (i // 12), c,
+              f'{c.rstrip("f")} fF: {um} um of\nMetal2 at 0.2 fF/um' if i in (0, 17) else None)
+s.write()
