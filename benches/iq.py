@@ -14,7 +14,7 @@ from isebuf import spice, trim
 ROOT = Path(__file__).resolve().parents[1]
 
 # Supply current of every branch but the output pair, tt, 27 C, 1.2 V, code 8
-SUBTRACT_UA = 83.6
+SUBTRACT_UA = 84.8
 
 CIRCUIT = """
 .include {root}/netlist/isebuf.spice
@@ -66,7 +66,7 @@ def main():
     trim_header = spice.corner_header(header, temp=27, vdd=1.2)
     supply, output = sweep(trim_header, netlist, folder, "trim", range(16))
     result = trim.choose_code(lambda code: supply[code], SUBTRACT_UA)
-    estimate_error = supply[result.code] - SUBTRACT_UA - output[result.code]
+    estimate_error = result.estimate_ua - output[result.code]
 
     # held code and nominal code at the corner
     _, corner_output = sweep(header, netlist, folder, "corner", sorted({result.code, 8}))

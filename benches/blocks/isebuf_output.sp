@@ -175,7 +175,7 @@ meas tran in_min  min int from=150n to=1.2u
 * Figures
 * Cc, Cb and cnx are repeated from the cells and the neighbours above, so
 * they must follow any change there.
-let cc            = 1.84e-12
+let cc            = 2.17e-12
 let cb            = 2.65e-12
 let cnx           = 45e-15
 let gm2           = $gmpv + $gmnv
