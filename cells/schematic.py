@@ -38,24 +38,20 @@ class Sch:
         self.stub(x + 20, y, 30, 0, b)
         if note:
             self.text(note, x - 60, y + 45)
-    def res(self, name, x, y, p, m, w, l, note=None):
-        self.items.append(f'C {{{PR}rppd.sym}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=0\nm=1\n}}')
-        self.stub(x, y - 30, 30, 0, p)
-        self.stub(x, y + 30, 30, 0, m)
-        if note:
-            self.text(note, x + 100, y - 10)
-    def cmim(self, name, x, y, top, bot, w, l, note=None):
-        self.items.append(f'C {{{PR}cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
+    def two_pin(self, symbol, properties, x, y, top, bottom, note, note_at=(100, -10), size=0.2):
+        self.items.append(f'C {{{symbol}}} {x} {y} 0 0 {{{properties}}}')
         self.stub(x, y - 30, 30, 0, top)
-        self.stub(x, y + 30, 30, 0, bot)
+        self.stub(x, y + 30, 30, 0, bottom)
         if note:
-            self.text(note, x + 100, y - 10)
+            self.text(note, x + note_at[0], y + note_at[1], size)
+    def res(self, name, x, y, p, m, w, l, note=None):
+        self.two_pin(f'{PR}rppd.sym', f'name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=0\nm=1\n',
+                     x, y, p, m, note)
+    def cmim(self, name, x, y, top, bot, w, l, note=None):
+        self.two_pin(f'{PR}cap_cmim.sym', f'name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X', x, y, top, bot, note)
     def wirecap(self, net, x, y, value, note):
-        self.items.append(f'C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cw_{net}\nm=1\nvalue={value}\nfootprint=1206\ndevice="ceramic capacitor"}}')
-        self.stub(x, y - 30, 30, 0, net)
-        self.stub(x, y + 30, 30, 0, 'vss')
-        if note:
-            self.text(note, x - 40, y + 45, 0.15)
+        self.two_pin('devices/capa.sym', f'name=Cw_{net}\nm=1\nvalue={value}\nfootprint=1206\ndevice="ceramic capacitor"',
+                     x, y, net, 'vss', note, (-40, 45), 0.15)
     def write(self):
         path = HERE / f'{self.name}.sch'
         head = 'v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n'
