@@ -51,7 +51,7 @@ xsnk4   y       ngate   0       0       sg13_lv_nmos w=1u l=4u ng=1 m=1
 isrc    0       y       3.4u
 
 * Cc to the output, which is quiet here
-cc      y       0       1.85p
+cc      y       0       2.17p
 
 * Y short for the transconductance run, left open until altered
 cshort  y       yshort  1e-18
@@ -94,7 +94,7 @@ let gm1_lag_30mhz_deg = 180 - 180/pi*cph(-i(vshort)/v(inn))
 print gm1_lag_30mhz_deg
 ac lin 1 1k 1k
 let gm1_us  = 1e6*mag(i(vshort))/mag(v(inn))
-let ugf_mhz = gm1_us/(2*pi*1.85e-12)/1e12
+let ugf_mhz = gm1_us/(2*pi*2.17e-12)/1e12
 print gm1_us ugf_mhz
 alter cshort = 1e-18
 
