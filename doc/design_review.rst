@@ -34,7 +34,12 @@ of the named bench on the same commit.
        current injection combined).
      - Done. The replica bench prints both readings. Sign-off run, ff_cold:
        code 0 reads 70.8° by voltage alone and 67.4° combined, code 15 reads
-       91.5° and 83.7°. The ibias step transient is still to come.
+       91.5° and 83.7°. The replica_step bench (a 2 % ibias step) rings in
+       the same order: ngate overshoots 12.7 % at ff_cold code 0, 6.8 % at
+       tt code 0 (71.4°) and under 0.1 % at code 15. The overshoot is larger
+       than a two-pole loop with these margins gives (about 5 % at 67°),
+       because the step enters through I1, I2 and the DA tail at once, so
+       this check is only a ranking.
    * - S2
      - The trim estimate drifts over process because the battery and replica
        currents move, and a bias source from vdd is not subtracted.
