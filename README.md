@@ -103,7 +103,7 @@ verdict SIGNOFF PASS is signed off.
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | ngspice | every bench |
 | signoff | sign-off of the benches against the locked limits |
-| Python 3 with numpy, scipy, pytest | trim routine, iq bench, tests |
+| Python 3 with pytest | trim routine, iq bench, tests (CI also installs numpy, scipy and matplotlib for the model to come) |
 | IHP SG13G2 kit under `$PDK_ROOT` | models and symbols |
 
 The two main commands are:
