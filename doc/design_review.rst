@@ -48,8 +48,10 @@ of the named bench on the same commit.
        (84.8 µA) subtracted.
      - Partly open. The iq bench prints the estimate error at every corner:
        0.0 µA at tt, −4.2 µA at ss, +4.9 µA at ff, against a ±3 µA budget.
-       The trimmed current still lies in 95.2 µA to 100.7 µA. The
-       comparison with a code chosen from I(vddo) at ss and ff is to come.
+       The trimmed current still lies in 95.2 µA to 100.7 µA. Choosing the
+       code from I(vddo) in the same trim sweeps gives 8 at tt, 11 at ss and
+       6 at ff, against the routine's 8, 13 and 4, so the estimate error
+       costs two of the 2.3 µA steps at ss and ff.
    * - S3
      - The offset budget had no room for systematic offset, and 2.5 mV σ
        fails 30 samples often.
@@ -62,7 +64,9 @@ of the named bench on the same commit.
        ff_cold: out − inp −0.75, −0.59, −0.85, −0.74 mV; mirror drains
        1.8, 2.8, 1.5, 1.5 mV apart (Y is 33 mV to 43 mV above the diode-side
        cascode drain, which the cascode shields); top less bottom Ir 55, 37,
-       52, 43 nA. The 300-sample run on another seed is to come.
+       52, 43 nA. Outside CI, ``signoff sim`` of the offset bench with
+       300 samples (seeds 1 to 300, so the 30 of CI among them) gives mean
+       −0.69 mV, σ 1.20 mV and a mean ± 3σ span of −4.29 mV to 2.90 mV.
    * - S4
      - The unity-gain frequency spreads 1.75 times, so 22 MHz at tt leaves
        15 MHz at ss_hot.
