@@ -113,7 +113,11 @@ of the named bench on the same commit.
      - Pin currents carry about 2 µA of capacitive current in a step.
      - minor
      - Compare pin and drain current once at tt.
-     - To come.
+     - Done with the pins bench (``signoff sim``). Over both steps the pin
+       and drain currents differ by up to 7.3 µA (Moutp) and 4.3 µA (Moutn)
+       at tt, near the edges. At the minimum they agree: 38.29 µA from the
+       drain against 38.21 µA from the pin at tt, 30.33 µA against 30.26 µA
+       at ss_cold. The datasheet is to state this.
    * - M5
      - The supply table left ibias out.
      - minor
