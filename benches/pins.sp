@@ -16,12 +16,12 @@ save i(vddo) i(vsso) @n.xdut.xcore.xoutput.xmoutp.nsg13_lv_pmos[ids] @n.xdut.xco
 tran 0.1n 6u 1.5u
 
 * pin less drain, over both steps
-let p_difference = abs(-i(vddo) - abs(@n.xdut.xcore.xoutput.xmoutp.nsg13_lv_pmos[ids]))
-let n_difference = abs(i(vsso) - abs(@n.xdut.xcore.xoutput.xmoutn.nsg13_lv_nmos[ids]))
-meas tran p_worst max p_difference from=1.9u to=6u
-meas tran n_worst max n_difference from=1.9u to=6u
 let p_drain = abs(@n.xdut.xcore.xoutput.xmoutp.nsg13_lv_pmos[ids])
 let n_drain = abs(@n.xdut.xcore.xoutput.xmoutn.nsg13_lv_nmos[ids])
+let p_difference = abs(-i(vddo) - p_drain)
+let n_difference = abs(i(vsso) - n_drain)
+meas tran p_worst max p_difference from=1.9u to=6u
+meas tran n_worst max n_difference from=1.9u to=6u
 meas tran p_drain_min min p_drain from=1.9u to=6u
 meas tran n_drain_min min n_drain from=1.9u to=6u
 let drain_imin_ua = 1e6*min(p_drain_min, n_drain_min)
