@@ -9,29 +9,31 @@ for i, p in enumerate('vdd vss x y v1 bforce ngate pgate trim0 trim1 trim2 trim3
     s.iopin(-600, -560 + 40 * i, p)
 
 s.text('Ir sources', -40, -560, 0.3)
-for i in range(4):
-    s.mos('pmos', f'MSRC{i + 1}', 250 * i, -400, 'x', 'pgate', 'vdd', 'vdd', '2u', '4u',
-          note='L = 4 um for matching\nand output resistance' if i == 0 else None)
+for i in range(2):
+    s.mos('pmos', f'MSRC{i + 1}', 250 * i, -400, 'x', 'pgate', 'vdd', 'vdd', '4u', '8u',
+          note='L = 8 um: output resistance at X\nwith V_SD near 0.35 V at ff, 105 C' if i == 0 else None)
 
 s.text('R', 1000, -560, 0.3)
-chain = ['x', 'r1', 'r2', 'r3', 'y']
-for i in range(4):
-    s.res(f'R{i + 1}', 1000, -400 + 100 * i, chain[i], chain[i + 1], '1u', '96u',
-          note='25 kOhm unit, same strip\nas R\', 100 kOhm in all' if i == 0 else None)
+chain = ['x'] + [f'r{i}' for i in range(1, 8)] + ['y']
+for i in range(8):
+    s.res(f'R{i + 1}', 1000 + 250 * (i // 4), -400 + 100 * (i % 4), chain[i], chain[i + 1], '1u', '96u',
+          note='25 kOhm unit, same strip as R\',\n200 kOhm in all: Ir and its sinks\nload Y half as much as at 100 kOhm' if i == 0 else None)
 
 s.text('Ir sinks', -40, -160, 0.3)
-for i in range(4):
-    s.mos('nmos', f'MSNK{i + 1}', 250 * i, 0, 'y', 'ngate', 'vss', 'vss', '1u', '4u',
-          note='L = 4 um for matching' if i == 0 else None)
+for i in range(2):
+    s.mos('nmos', f'MSNK{i + 1}', 250 * i, 0, 'y', 'ngate', 'vss', 'vss', '2u', '8u',
+          note='2u/8u: saturated with Y at 0.3 V\n(ff, 105 C), low conductance at Y' if i == 0 else None)
 
 s.text('Ir\' source and sink', 1340, -560, 0.3)
-s.mos('pmos', 'MSRCP', 1400, -400, 'v1', 'pgate', 'vdd', 'vdd', '2u', '4u', note='one source unit, so M1\nkeeps carrying I1')
-s.mos('nmos', 'MSNKP', 1400, 0, 'bforce', 'ngate', 'vss', 'vss', '1u', '4u', note='one sink unit, Ir = 4 Ir\'')
+s.mos('pmos', 'MSRCP', 1400, -400, 'v1', 'pgate', 'vdd', 'vdd', '4u', '8u', note='one source unit, so M1\nkeeps carrying I1')
+s.mos('nmos', 'MSNKP', 1400, 0, 'bforce', 'ngate', 'vss', 'vss', '2u', '8u', note='one sink unit, Ir = 2 Ir\'')
 
-s.text('R\', 15 fixed units', 1660, -560, 0.3)
-taps = ['v1'] + [f'rp{i}' for i in range(1, 15)] + ['tap3']
+s.text('R\', 15 1/8 fixed units', 1660, -560, 0.3)
+taps = ['v1'] + [f'rp{i}' for i in range(1, 16)] + ['tap3']
 for i in range(15):
     s.res(f'RP{i + 1}', 1700 + 250 * (i // 7), -400 + 100 * (i % 7), taps[i], taps[i + 1], '1u', '96u')
+s.res('RPQ', 1700 + 250 * 2, -400 + 100, 'rp15', 'tap3', '1u', '12u',
+      note='1/8 unit centres the trim:\ncode 8 at tt, 13 at ss, 5 at ff')
 
 s.text('Trim segments', 2410, -560, 0.3)
 segments = [('RT3', 'tap3', 'tap2', '96u'), ('RT2', 'tap2', 'tap1', '48u'),
@@ -54,7 +56,7 @@ for k, n in enumerate(range(4)):
 s.text('static logic, minimum size', 3090, -120)
 
 s.text('Wire capacitance', -40, 180, 0.3)
-nets = [(n, '1f', 5) for n in ['r1', 'r2', 'r3'] + taps[1:15]]
+nets = [(n, '1f', 5) for n in chain[1:8] + taps[1:16]]
 nets += [(n, '2f', 10) for n in ['tap3', 'tap2', 'tap1', 'tap0']]
 nets += [(f'trimb{n}', '2f', 10) for n in range(4)]
 for i, (net, c, um) in enumerate(nets):

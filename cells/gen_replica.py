@@ -5,15 +5,14 @@
 
 from schematic import Sch
 s = Sch('isebuf_replica', 'replica bias loop for the battery', 'gen_replica.py')
-for i, p in enumerate('vdd vss nbias pbias v1 bsense ngate pgate'.split()):
+for i, p in enumerate('vdd vss nbias pbias ncas v1 v2 bsense ngate pgate'.split()):
     s.iopin(-600, -560 + 40 * i, p)
 
-s.text('Replica diodes', -40, -560, 0.3)
-s.mos('pmos', 'M1', 0, -400, 'v1', 'v1', 'vdd', 'vdd', '13.5u', '0.4u',
-      note='V1 = V_XQ. W trimmed for\n100 uA in Moutp at code 8\n(VSD 0.45 V here, 0.95 V there)')
-s.mos('nmos', 'MI1', 0, -100, 'v1', 'nbias', 'vss', 'vss', '5u', '2u', note='nbias unit, I1 = 10 uA')
-s.mos('pmos', 'MI2', 300, -400, 'v2', 'pbias', 'vdd', 'vdd', '20u', '2u', note='pbias unit, I2 = 10 uA')
-s.mos('nmos', 'M2', 300, -100, 'v2', 'v2', 'vss', 'vss', '4u', '0.6u', note='V2 = V_YQ, 1:10 of Moutn')
+s.text('Replica currents', -40, -560, 0.3)
+s.mos('nmos', 'MCI1', 0, -260, 'v1', 'ncas', 'ni1', 'vss', '5u', '1u',
+      note='cascode: I1 stays 10 uA\nas v1 follows vdd')
+s.mos('nmos', 'MI1', 0, -100, 'ni1', 'nbias', 'vss', 'vss', '5u', '2u', note='nbias unit, I1 = 10 uA\ninto M1 in the output cell')
+s.mos('pmos', 'MI2', 300, -400, 'v2', 'pbias', 'vdd', 'vdd', '20u', '2u', note='pbias unit, I2 = 10 uA\ninto M2 in the output cell')
 
 s.text('Difference amplifier', 560, -560, 0.3)
 s.mos('pmos', 'MDT', 750, -460, 'dtail', 'pbias', 'vdd', 'vdd', '2u', '2u', note='1/10 pbias unit, 1.4 uA\nsets the slew into ngate')
@@ -28,12 +27,12 @@ s.res('RZ', 1200, -400, 'ngate', 'ncomp', '1u', '96u',
 s.cmim('CNG', 1200, -250, 'ncomp', 'vss', '45u', '45u', note='3.0 pF dominant pole')
 
 s.text('Converter', 1540, -560, 0.3)
-s.mos('pmos', 'MPD', 1600, -400, 'pgate', 'pgate', 'vdd', 'vdd', '2u', '4u', note='copy of the Ir source unit')
+s.mos('pmos', 'MPD', 1600, -400, 'pgate', 'pgate', 'vdd', 'vdd', '4u', '8u', note='copy of the Ir source unit')
 s.mos('nmos', 'MCAS', 1600, -220, 'pgate', 'dtail', 'casc', 'vss', '1u', '8u',
       note='Gate at dtail (V2 + VSG), so casc\nsits near node B over supply and\ntemperature. A gate at v1 follows vdd.')
-s.mos('nmos', 'MCONV', 1600, -60, 'casc', 'ngate', 'vss', 'vss', '1u', '4u', note='copy of the Ir\' sink unit')
+s.mos('nmos', 'MCONV', 1600, -60, 'casc', 'ngate', 'vss', 'vss', '2u', '8u', note='copy of the Ir\' sink unit')
 
 s.text('Wire capacitance', -40, 60, 0.3)
-for i, (net, c, um) in enumerate([('v2', '6f', 30), ('dtail', '2f', 10), ('dd', '2f', 10), ('ncomp', '1f', 5), ('casc', '1f', 5)]):
+for i, (net, c, um) in enumerate([('ni1', '1f', 5), ('dtail', '2f', 10), ('dd', '2f', 10), ('ncomp', '1f', 5), ('casc', '1f', 5)]):
     s.wirecap(net, 300 * i, 160, c, f'{c.rstrip("f")} fF: {um} um of Metal2\nat 0.2 fF/um')
 s.write()

@@ -12,14 +12,11 @@ near 70 MHz holds 60 deg at ff_cold, code 0, where gm2 is lowest.} 20 -405 0 0 0
 T {Cc: 2.17 pF, sets gm1/(2 pi Cc), 27 MHz at tt, 19 MHz at ss_hot.
 Bottom plate (c1) on out, whose low impedance
 absorbs its substrate capacitance.} 20 -120 0 0 0.2 0.2 {layer=13}
-T {2 fF: 10 um of Metal2 at 0.2 fF/um} 350 -230 0 0 0.2 0.2 {layer=13}
 T {Cb: 2.65 pF, 11 x the 0.23 pF of Moutp gate and wiring at X.
 Bottom plate (c1) on y, the lower-impedance side.} 480 -420 0 0 0.2 0.2 {layer=13}
 N 200 -360 200 -330 {lab=y}
 N 200 -270 200 -230 {lab=ncz}
-N 200 -250 280 -250 {lab=ncz}
 N 200 -170 200 -150 {lab=out}
-N 280 -190 280 -170 {lab=vss}
 N 560 -340 560 -310 {lab=x}
 N 560 -250 560 -230 {lab=y}
 C {devices/iopin.sym} 40 -520 0 0 {name=p1 lab=x}
@@ -42,11 +39,6 @@ l=38.0e-6
 m=1
 spiceprefix=X
 }
-C {devices/capa.sym} 280 -220 0 0 {name=Cw_ncz
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {sg13g2_pr/cap_cmim.sym} 560 -280 0 0 {name=Cb
 model=cap_cmim
 w=42.0e-6
@@ -56,7 +48,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -360 0 0 {name=l1 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l2 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 280 -170 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 560 -340 0 0 {name=l4 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l5 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 200 -250 0 0 {name=l6 sig_type=std_logic lab=ncz}

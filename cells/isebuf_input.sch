@@ -16,8 +16,10 @@ T {32u/0.5u cascode. Low V_GS keeps d1
 down for pair V_SD at inp = 0.05 V.} 500 -80 0 0 0.25 0.25 {layer=13}
 T {24u/1u mirror. Short L keeps the
 mirror pole high. 1.1 mV sigma at input.} 500 60 0 0 0.25 0.25 {layer=13}
-T {6 kOhm. Its 0.13 V drop sets
-V_DS near 0.135 V on Ml1 and Ml2.} -210 -170 0 0 0.25 0.25 {layer=13}
+T {7 kOhm. Its 0.14 V drop sets V_DS
+near 0.14 V on Ml1 and Ml2, which
+Y at 0.3 V (ff, 105 C) still leaves
+to the cascode above them.} -210 -170 0 0 0.25 0.25 {layer=13}
 T {wire estimates at 0.2 fF/um of Metal2:
 tail 40 um, d1 30 um, g1 20 um, s1 and s2 5 um} 780 -250 0 0 0.25 0.25 {layer=13}
 N 80 -370 80 -340 {lab=tail}
@@ -90,7 +92,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 -150 0 0 {name=Rcas
 w=1u
-l=23u
+l=27u
 model=rppd
 body=vss
 spiceprefix=X

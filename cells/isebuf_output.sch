@@ -5,15 +5,20 @@ V {}
 S {}
 E {}
 T {------------------------------------------
-isebuf_output.sch    class-AB output pair
+isebuf_output.sch    class-AB output pair and replica diodes
 ------------------------------------------} 0 -560 0 0 0.3 0.3 {}
 T {Moutp: about 100 uA quiescent at VSG = 0.46 V.
 L = 0.4 um keeps |Vth| near 0.37 V (halo).
-Eight 10 um fingers. Replica M1 copies it 1:10 by current.} 470 -430 0 0 0.2 0.2 {layer=13}
-T {Moutn: about 100 uA quiescent at VGS = 0.33 V.
-L = 0.6 um, longer than Moutp, for gds at VDS = 0.25 V.
-Four 10 um fingers. Replica M2 copies it 1:10 by current.
+Ten 8 um fingers. M1 is an eleventh finger, 1:10.} 470 -430 0 0 0.2 0.2 {layer=13}
+T {Moutn: about 100 uA quiescent at VGS = 0.38 V.
+Ten 2.8 um fingers, L = 0.6 um. Narrow enough to lift Y
+near 0.29 V at ff, 105 C, so the first-stage mirror and
+the Ir sinks stay saturated; wide enough that Y leaves
+the input pair its VSD at inp = 0.05 V, ss, 105 C.
+M2 is an eleventh finger, 1:10.
 Body on vss, source on vsso (separate pin).} 470 -130 0 0 0.2 0.2 {layer=13}
+T {M1 and M2 sit beside the fingers they copy.
+Sources on vdd and vss, the replica side.} 760 -460 0 0 0.2 0.2 {layer=13}
 N 400 -340 400 -370 {lab=vddo}
 N 400 -310 440 -310 {lab=vddo}
 N 400 -280 400 -210 {lab=out}
@@ -28,18 +33,21 @@ C {devices/iopin.sym} 40 -400 0 0 {name=p3 lab=vss}
 C {devices/iopin.sym} 40 -340 0 0 {name=p4 lab=x}
 C {devices/iopin.sym} 40 -310 0 0 {name=p5 lab=y}
 C {devices/iopin.sym} 40 -280 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} 40 -250 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 40 -220 0 0 {name=p8 lab=v1}
+C {devices/iopin.sym} 40 -190 0 0 {name=p9 lab=v2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -310 0 0 {name=Moutp
 l=0.4u
 w=80u
-ng=8
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -180 0 0 {name=Moutn
 l=0.6u
-w=40u
-ng=4
+w=28u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -51,3 +59,35 @@ C {devices/lab_pin.sym} 400 -120 0 0 {name=l4 sig_type=std_logic lab=vsso}
 C {devices/lab_pin.sym} 440 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 -310 0 0 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l7 sig_type=std_logic lab=y}
+N 820 -340 820 -370 {lab=vdd}
+N 820 -310 860 -310 {lab=vdd}
+N 820 -280 820 -250 {lab=v1}
+N 760 -310 780 -310 {lab=v1}
+N 820 -210 820 -240 {lab=v2}
+N 820 -150 820 -120 {lab=vss}
+N 820 -180 860 -180 {lab=vss}
+N 760 -180 780 -180 {lab=v2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -310 0 0 {name=M1
+l=0.4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=M2
+l=0.6u
+w=2.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -370 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 -310 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -250 0 1 {name=l10 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 760 -310 0 0 {name=l11 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 820 -240 0 1 {name=l12 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 820 -120 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 -180 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 -180 0 0 {name=l15 sig_type=std_logic lab=v2}
