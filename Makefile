@@ -7,13 +7,16 @@ PDK      := ihp-sg13g2
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SPICEINIT:= $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
 CELLS    := isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 BLOCKS   := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test signoff blocks clean $(BLOCKS:%=block-%)
+.PHONY: all run check test signoff blocks layout clean $(BLOCKS:%=block-%)
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,6 +33,17 @@ build/cells/%.spice: cells/%.sch | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# Layouts
+# Each cell is drawn in its own folder, because writeall leaves a hashed
+# subcell for every changed device parameter.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/gds_layers.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no GDS for $<"; exit 1; }
+	$(PYTHON_EXE) layout/gds_layers.py build/layout/$*/$*.gds $@
 
 # Block benches at tt
 blocks: $(BLOCKS:%=block-%)
@@ -53,7 +67,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(NETLISTS)
+signoff: $(NETLISTS) layout
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
