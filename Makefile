@@ -16,7 +16,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 BLOCKS   := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test signoff blocks layout clean $(BLOCKS:%=block-%)
+.PHONY: all run check test signoff blocks layout crossings levels mismatch clean $(BLOCKS:%=block-%)
+.DELETE_ON_ERROR:
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -24,12 +25,18 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: $(NETLISTS)
 
 # Netlists
+# A failed xschem run can leave a netlist with ports and no devices, which
+# make would then take as up to date, so every failure removes the output.
 build/cells/%.spice: cells/%.sch | build/cells
 	@mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set netlist_dir $(CURDIR)/build/cells; set undo_type memory' $< >/dev/null
-	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@rm -f $@
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set netlist_dir $(CURDIR)/build/cells; set undo_type memory' $< \
+	  >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; echo "xschem failed on $<"; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/cells/$*.log; echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols missing, wrong PDK?"; rm -f $@; exit 1; }
+	@grep -qiE '^[xmrcqd]' $@ || { cat build/cells/$*.log; echo "$@: no devices"; rm -f $@; exit 1; }
+	@echo "netlisted $<"
 
 build/cells:
 	mkdir -p $@
@@ -55,10 +62,21 @@ $(BLOCKS:%=block-%): block-%: benches/blocks/%.sp $(NETLISTS)
 	  ! grep -qiE '^error|fatal' run.log
 
 # Follower benches at tt
-run: $(NETLISTS)
+# Each bench's rows are shown, and a bench whose rows are missed or not
+# measured stops the target with signoff's own status.
+run: $(NETLISTS) layout
+	@mkdir -p build/run
 	@for bench in $(FOLLOWER); do \
-	  signoff sim signoff/isebuf.toml $$bench --corner tt | grep -E '^row |^stretch ' || exit 1; \
+	  signoff sim signoff/isebuf.toml $$bench --corner tt >build/run/$$bench.log 2>&1; status=$$?; \
+	  grep -E '^row |^stretch ' build/run/$$bench.log; \
+	  [ $$status -eq 0 ] || { tail -3 build/run/$$bench.log; exit $$status; }; \
 	done
+
+# Records outside CI
+# Crossing corners, loop gain against input level and the trim spread with
+# mismatch, each written to doc/ by isebuf/records.py.
+crossings levels mismatch: $(NETLISTS) layout
+	$(PYTHON) -m isebuf.records $@
 
 # Test command
 check: test signoff

@@ -3,6 +3,7 @@
 * -----------------------------------------------------------------------------
 
 .param code=8 ripple=0
+.include trimcode.spice
 
 * supplies
 vdd    vdd   0  dc {vdd} ac {ripple}

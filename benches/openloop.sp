@@ -6,7 +6,8 @@ isebuf openloop bench
 .include ../netlist/isebuf.spice
 .include fixture.spice
 
-vin    in    0  0.25
+.param level=0.25
+vin    in    0  {level}
 rin    in    inp  1k
 xdut   vdd 0 vddo vsso inp inn out ibias trim0 trim1 trim2 trim3 isebuf
 

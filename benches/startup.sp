@@ -5,6 +5,7 @@ isebuf startup bench
 
 .include ../netlist/isebuf.spice
 .param code=8
+.include trimcode.spice
 
 * supplies and bias ramp from 0.1 us to 1.1 us
 vdd    vdd   0  pwl(0 0 0.1u 0 1.1u {vdd})
@@ -30,31 +31,48 @@ rl     out   vl  {rload}
 cl     out   vl  {cload}
 vl     vl    0   {vload}
 
+* R/R' against the 2:1 sink ratio at this code
+.csparam battery_ratio = {16/(15.125 + code/8)}
+
 .control
 set num_threads=1
-save v(out) i(vddo) v(xdut.xcore.x) v(xdut.xcore.y)
+save v(out) i(vddo) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.v1) v(xdut.xcore.v2)
 tran 2n 30u 0 10n uic
 
 * final values over the last microsecond
 let ip = -i(vddo)
 let vab = v(xdut.xcore.x) - v(xdut.xcore.y)
+let vrep = v(xdut.xcore.v1) - v(xdut.xcore.v2)
 meas tran out_final avg v(out) from=29u to=30u
 meas tran ip_final avg ip from=29u to=30u
 meas tran vab_final avg vab from=29u to=30u
+meas tran vrep_final avg vrep from=29u to=30u
 
 * settled: output within 1 mV, output current within 2 %
 let out_error = abs(v(out) - out_final)
 let ip_error = abs(ip - ip_final)/ip_final
 meas tran out_last when out_error=1e-3 fall=last from=1.1u to=29u
 meas tran ip_last when ip_error=0.02 fall=last from=1.1u to=29u
-let startup_us = (max(out_last, ip_last) - 1.1u)*1e6
+let settled_us = (max(out_last, ip_last) - 1.1u)*1e6
+
+* intended state
+* The battery must hold V1 - V2 scaled by R/R' at this code, within 5 % and
+* 10 mV, and the output pair must carry a class-AB current. A dead replica
+* loop settles quickly to the wrong state, so a wrong final state is
+* reported as a 1 ms start-up.
+let vab_target = vrep_final*battery_ratio
+let vab_error_mv = 1000*(vab_final - vab_target)
+let ip_final_ua = 1e6*ip_final
+let vab_band_mv = 50*vab_target + 10
+let state_ok = (abs(vab_error_mv) lt vab_band_mv) and (ip_final_ua gt 50) and (ip_final_ua lt 200)
+let startup_us = state_ok*settled_us + (1 - state_ok)*1000
 
 * battery and inrush
-let vab_target = 0.9*vab_final
-meas tran vab_90 when vab=vab_target rise=last from=0 to=29u
+let vab_90_target = 0.9*vab_final
+meas tran vab_90 when vab=vab_90_target rise=last from=0 to=29u
 let vab_90_us = (vab_90 - 1.1u)*1e6
 meas tran ip_peak max ip from=0 to=30u
 let ip_peak_ua = 1e6*ip_peak
-print startup_us vab_90_us ip_peak_ua
+print startup_us settled_us state_ok vab_error_mv ip_final_ua vab_90_us ip_peak_ua
 .endc
 .end
