@@ -20,8 +20,6 @@ T {7 kOhm. Its 0.14 V drop sets V_DS
 near 0.14 V on Ml1 and Ml2, which
 Y at 0.3 V (ff, 105 C) still leaves
 to the cascode above them.} -210 -170 0 0 0.25 0.25 {layer=13}
-T {wire estimates at 0.2 fF/um of Metal2:
-tail 40 um, d1 30 um, g1 20 um, s1 and s2 5 um} 780 -250 0 0 0.25 0.25 {layer=13}
 N 80 -370 80 -340 {lab=tail}
 N 200 -370 200 -340 {lab=tail}
 N 320 -370 320 -340 {lab=tail}
@@ -131,21 +129,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/capa.sym} 800 -150 0 0 {name=Cw_tail
-m=1
-value=8f}
-C {devices/capa.sym} 880 -150 0 0 {name=Cw_d1
-m=1
-value=6f}
-C {devices/capa.sym} 960 -150 0 0 {name=Cw_g1
-m=1
-value=4f}
-C {devices/capa.sym} 1040 -150 0 0 {name=Cw_s1
-m=1
-value=1f}
-C {devices/capa.sym} 1120 -150 0 0 {name=Cw_s2
-m=1
-value=1f}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l1 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 160 -400 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l3 sig_type=std_logic lab=pbias}
@@ -178,13 +161,3 @@ C {devices/lab_pin.sym} 80 110 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l30 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 440 80 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 110 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 -180 0 0 {name=l33 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 880 -180 0 0 {name=l34 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 960 -180 0 0 {name=l35 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1040 -180 0 0 {name=l36 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=l37 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 800 -120 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 -120 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 -120 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1040 -120 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l42 sig_type=std_logic lab=vss}

@@ -1,0 +1,386 @@
+# -----------------------------------------------------------------------------
+# isebuf_input.tcl    input pair, tail and cascoded mirror
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+# -----------------------------------------------------------------------------
+# Row and channel procs
+# -----------------------------------------------------------------------------
+# Every device has its gate contacts on top only. Gates rise on Metal2 to the
+# Metal3 tracks above their row, and sources and drains drop on Metal2 to the
+# tracks below it. Metal4 columns join tracks of one net.
+
+set pitch 0.7
+set vias  {}
+set nmos  sg13_lv_nmos
+set pmos  sg13_lv_pmos
+
+# Unit width as generated, a pMOS one with its well margin
+proc span {type nf l} {
+    set width [expr {$nf * ($l + 0.38) + 0.3}]
+    if {$type eq "sg13_lv_pmos"} {set width [expr {$width + 0.62}]}
+    return $width
+}
+
+# Height of the gate pad centre above a unit's origin
+proc crest {type w} {
+    return [expr {$w + ($type eq "sg13_lv_pmos" ? 0.53 : 0.40)}]
+}
+
+# Terminal centre on the 5 nm grid
+# A label box is 5 nm wide, so the centre that terminal returns lies off the
+# grid, and a Via2 built on it shrinks below its minimum size and vanishes.
+proc spot {name} {
+    lassign [terminal $name] x y
+    return [list [expr {floor($x * 200 + 0.01) / 200.0}] \
+                 [expr {floor($y * 200 + 0.01) / 200.0}]]
+}
+
+# Place one device, return its right edge
+proc place {type name x y w l nf} {
+    global device
+    box values $x $y $x $y
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 botc 0
+    set first  [expr {$nf == 1 ? "" : 0}]
+    set second [expr {$nf == 1 ? "" : 1}]
+    lassign [spot $name/D$first]  xd yc
+    lassign [spot $name/S$second] xs
+    lassign [spot $name/G$first]  xg yg
+    set step [expr {$xs - $xd}]
+    set strips {}
+    set gates  {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$xd + $k * $step}]
+        if {$k < $nf} {lappend gates [expr {$xg + $k * $step}]}
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set device($name) [dict create strips $strips gates $gates \
+        bottom [expr {$yc - $w / 2.0 + 0.03}] pad $yg]
+    return $x2
+}
+
+# Place a row of {name nf} units with one gap between them
+proc row {type x y w l gap units} {
+    foreach unit $units {
+        lassign $unit name nf
+        set x [expr {[place $type $name $x $y $w $l $nf] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+proc track {net y} {
+    global level reach landed
+    set level($net)  $y
+    set reach($net)  {}
+    set landed($net) {}
+}
+
+proc hit {net x} {
+    global reach
+    lappend reach($net) $x
+}
+
+proc via2 {x y} {
+    global vias
+    lappend vias [list via2 [expr {$x - 0.1}] [expr {$y - 0.1}] \
+                            [expr {$x + 0.1}] [expr {$y + 0.1}]]
+}
+
+# Metal2 from y1 to a track, ending 0.1 um past its Via2 (V2.c1)
+# A link that meets the track within 0.42 um of another one's Via2 jogs over
+# to it instead, because two vias there would break V2.b.
+proc link {net x y1} {
+    global level landed
+    set y2 $level($net)
+    set end [expr {$y2 > $y1 ? $y2 + 0.2 : $y2 - 0.2}]
+    wire metal2 [expr {$x - 0.1}] [expr {min($y1, $end)}] \
+                [expr {$x + 0.1}] [expr {max($y1, $end)}]
+    foreach other $landed($net) {
+        if {abs($other - $x) < 0.42} {
+            wire metal2 [expr {min($x, $other) - 0.1}] [expr {$y2 - 0.2}] \
+                        [expr {max($x, $other) + 0.1}] [expr {$y2 + 0.2}]
+            return
+        }
+    }
+    via2 $x $y2
+    hit $net $x
+    lappend landed($net) $x
+}
+
+# Source or drain strip k down to a track
+proc drop {name k net} {
+    global device
+    set x [lindex [dict get $device($name) strips] $k]
+    link $net $x [expr {[dict get $device($name) bottom] + 0.1}]
+}
+
+# Gate k up to a track
+proc rise {name k net} {
+    global device
+    set x [lindex [dict get $device($name) gates] $k]
+    link $net $x [dict get $device($name) pad]
+}
+
+# Dummy with gate, source and drain joined on Metal1
+# The gate pad gets Metal2 to pass M2.d, which a short gate's pad alone fails.
+proc short {name} {
+    global device
+    set strips [dict get $device($name) strips]
+    set pad    [dict get $device($name) pad]
+    wire metal1 [expr {[lindex $strips 0] - 0.15}] [expr {$pad - 0.8}] \
+                [expr {[lindex $strips end] + 0.15}] [expr {$pad + 0.105}]
+    foreach x [dict get $device($name) gates] {
+        wire metal2 [expr {$x - 0.14}] [expr {$pad - 0.145}] \
+                    [expr {$x + 0.14}] [expr {$pad + 0.455}]
+    }
+}
+
+# Metal4 column over the tracks of one net
+proc column {x nets} {
+    global level vias
+    set ys {}
+    foreach net $nets {
+        set y $level($net)
+        lappend ys $y
+        hit $net $x
+        lappend vias [list via3 [expr {$x - 0.15}] [expr {$y - 0.15}] \
+                                [expr {$x + 0.15}] [expr {$y + 0.15}]]
+    }
+    set ys [lsort -real $ys]
+    wire metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
+                [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+}
+
+# Tracks first, then every via over them
+# Vias go in last, so that no later metal paint lands on a contact.
+proc flush {} {
+    global level reach vias
+    foreach net [array names level] {
+        set y  $level($net)
+        set xs [lsort -real $reach($net)]
+        if {$xs eq ""} continue
+        wire metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
+                    [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    }
+    foreach via $vias {
+        lassign $via layer x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        paint $layer
+    }
+}
+
+proc welltap {x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint nsc
+    box grow c 0.07
+    paint nsd
+    wire metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+}
+
+proc subtap {x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    sg13g2::subconn_draw
+}
+
+# Tie strip up to Metal4, with Metal2 and Metal3 patches for M2.d and M3.d
+proc lift {x y1 y2} {
+    wire metal2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    wire metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    stack 1 4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+load isebuf_input
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# Rows from the bottom: Ml mirror, Mc cascodes, then the pMOS row with the
+# pair between the tail units. Channels under each row hold its source and
+# drain tracks, plus the gate track of the row below.
+
+set gap         0.62
+set tailspan    [span $pmos 1 2]
+set pairspan    [expr {8 * [span $pmos 2 1] + 2 * [span $pmos 1 1]}]
+set cascodespan [expr {4 * [span $nmos 2 0.5] + 2 * [span $nmos 1 0.5] + 5 * $gap}]
+set mirrorspan  [expr {4 * [span $nmos 2 1] + 2 * [span $nmos 1 1] + 5 * $gap}]
+set left        3.0
+set right       [expr {$left + 4 * $tailspan + $pairspan}]
+set centre      [expr {$left + 2 * $tailspan + $pairspan / 2.0}]
+
+set ytie   0.0
+set yres   1.2
+track vss_d 3.0
+track s2_d  [expr {3.0 + $pitch}]
+track s1_d  [expr {3.0 + 2 * $pitch}]
+set yml    [expr {$level(s1_d) + 0.3}]
+track g1    [expr {$yml + [crest $nmos 6] + 0.8}]
+track vss_c [expr {$level(g1) + $pitch}]
+track s2_c  [expr {$level(g1) + 2 * $pitch}]
+track s1_c  [expr {$level(g1) + 3 * $pitch}]
+track y_c   [expr {$level(g1) + 4 * $pitch}]
+set ymc    [expr {$level(y_c) + 0.3}]
+set ytie2  [expr {$ymc + [crest $nmos 8] + 0.6}]
+track d1    [expr {$ytie2 + 0.9}]
+track y_b   [expr {$level(d1) + $pitch}]
+track tail  [expr {$level(d1) + 2 * $pitch}]
+track vdd   [expr {$level(d1) + 3 * $pitch}]
+set yp     [expr {$level(vdd) + 0.75}]
+track inp   [expr {$yp + [crest $pmos 10] + 0.8}]
+track inn   [expr {$level(inp) + $pitch}]
+track pbias [expr {max($level(inp) + 2 * $pitch, $yp + [crest $pmos 20] + 0.8)}]
+set ywell  [expr {$level(pbias) + 0.9}]
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# Tail units around the pair, pair interleaved ABBA with dummies
+# The tail units keep their single 20 um finger, because the model's narrow
+# width shift moves a split finger's current by more than 10 %.
+set x [row $pmos $left $yp 20 2 0 {{Mt1 1} {Mt2 1}}]
+set x [row $pmos $x $yp 10 1 0 {
+    {Dp1 1} {Mi1a 2} {Mi2a 2} {Mi2b 2} {Mi1b 2}
+    {Mi1c 2} {Mi2c 2} {Mi2d 2} {Mi1d 2} {Dp2 1}}]
+row $pmos $x $yp 20 2 0 {{Mt3 1} {Mt4 1}}
+
+set xmc [expr {$centre - $cascodespan / 2.0}]
+row $nmos $xmc $ymc 8 0.5 $gap {
+    {Dc1 1} {Mc1a 2} {Mc2a 2} {Mc2b 2} {Mc1b 2} {Dc2 1}}
+
+set xml [expr {$centre - $mirrorspan / 2.0}]
+row $nmos $xml $yml 6 1 $gap {
+    {Dl1 1} {Ml1a 2} {Ml2a 2} {Ml2b 2} {Ml1b 2} {Dl2 1}}
+
+# Rcas lies under the mirror, turned so that R2 is on the left
+set xres [expr {$centre - (27 + 0.86) / 2.0}]
+box values $xres $yres $xres $yres
+magic::gencell sg13g2::rppd Rcas w 1 l 27 guard 0 bar 0
+select cell Rcas
+rotate 90
+select clear
+
+# -----------------------------------------------------------------------------
+# Wells and ties
+# -----------------------------------------------------------------------------
+
+# The well is tied above and below the row, because the 20 um tail fingers
+# would leave the foot of the row beyond 20 um of one tie (LU.a).
+set ybase  [expr {$level(vdd) - 0.15}]
+box values [expr {$left - 2.0}] [expr {$ybase - 0.55}] \
+           [expr {$right + 2.0}] [expr {$ywell + 0.8}]
+paint nwell
+welltap [expr {$left - 1.5}] $ywell [expr {$right + 1.5}] [expr {$ywell + 0.3}]
+welltap [expr {$left - 1.5}] $ybase [expr {$right + 1.5}] [expr {$ybase + 0.3}]
+
+set xtie1 [expr {$centre - 15.5}]
+set xtie2 [expr {$centre + 15.5}]
+subtap $xtie1 $ytie  $xtie2 [expr {$ytie + 0.3}]
+subtap [expr {$xml - 2.5}] $ytie2 [expr {$xml + $mirrorspan + 2.5}] [expr {$ytie2 + 0.3}]
+
+# -----------------------------------------------------------------------------
+# Pair and tail
+# -----------------------------------------------------------------------------
+
+foreach name {Mt1 Mt2 Mt3 Mt4} {
+    rise $name 0 pbias
+    drop $name 0 tail
+    drop $name 1 vdd
+}
+
+foreach {name gate drain} {
+    Mi1a inn d1  Mi2a inp y_b  Mi2b inp y_b  Mi1b inn d1
+    Mi1c inn d1  Mi2c inp y_b  Mi2d inp y_b  Mi1d inn d1
+} {
+    rise $name 0 $gate
+    rise $name 1 $gate
+    drop $name 0 $drain
+    drop $name 1 tail
+    drop $name 2 $drain
+}
+
+foreach name {Dp1 Dp2} {
+    short $name
+    drop $name 0 vdd
+}
+
+# -----------------------------------------------------------------------------
+# Cascodes and mirror
+# -----------------------------------------------------------------------------
+
+foreach {name drain source} {
+    Mc1a g1 s1_c  Mc2a y_c s2_c  Mc2b y_c s2_c  Mc1b g1 s1_c
+} {
+    rise $name 0 d1
+    rise $name 1 d1
+    drop $name 0 $drain
+    drop $name 1 $source
+    drop $name 2 $drain
+}
+
+foreach {name drain} {Ml1a s1_d  Ml2a s2_d  Ml2b s2_d  Ml1b s1_d} {
+    rise $name 0 g1
+    rise $name 1 g1
+    drop $name 0 $drain
+    drop $name 1 vss_d
+    drop $name 2 $drain
+}
+
+foreach {name net} {Dc1 vss_c  Dc2 vss_c  Dl1 vss_d  Dl2 vss_d} {
+    short $name
+    drop $name 0 $net
+}
+
+lassign [spot Rcas/R1] rx ry
+link d1 $rx $ry
+lassign [spot Rcas/R2] rx ry
+link g1 $rx $ry
+
+# -----------------------------------------------------------------------------
+# Columns between channels
+# -----------------------------------------------------------------------------
+
+set xleft  [expr {$xml - 1.0}]
+set xright [expr {$xml + $mirrorspan + 1.0}]
+column [expr {$xleft - 1.0}]  {vss_d vss_c}
+column $xleft                 {s1_d s1_c}
+column $xright                {s2_d s2_c}
+column [expr {$xright + 1.0}] {y_c y_b}
+column [expr {$left - 1.0}]   {vdd}
+
+# Port ends at the cell edges
+foreach net {inp inn pbias} {
+    hit $net [expr {$left - 1.5}]
+}
+hit y_b [expr {$right + 1.5}]
+
+flush
+
+# Ties up to Metal4
+set x [expr {$xleft - 1.0}]
+lift $x $ytie  [expr {$ytie + 0.3}]
+lift $x $ytie2 [expr {$ytie2 + 0.3}]
+wire metal4 [expr {$x - 0.15}] $ytie [expr {$x + 0.15}] [expr {$ytie2 + 0.3}]
+set x [expr {$left - 1.0}]
+lift $x $ywell [expr {$ywell + 0.3}]
+lift $x $ybase [expr {$ybase + 0.3}]
+wire metal4 [expr {$x - 0.15}] $ybase [expr {$x + 0.15}] [expr {$ywell + 0.3}]
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+
+foreach net {inp inn pbias} {
+    set y $level($net)
+    pin $net metal3 [expr {$left - 1.75}] [expr {$y - 0.15}] \
+                    [expr {$left - 1.25}] [expr {$y + 0.15}]
+}
+set y $level(y_b)
+pin y metal3 [expr {$right + 1.25}] [expr {$y - 0.15}] \
+             [expr {$right + 1.75}] [expr {$y + 0.15}]
+pin vdd metal1 [expr {$right + 0.5}] $ywell [expr {$right + 1.5}] [expr {$ywell + 0.3}]
+pin vss metal1 [expr {$xtie2 - 1.0}] $ytie  $xtie2 [expr {$ytie + 0.3}]
+
+finish isebuf_input
