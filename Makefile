@@ -13,10 +13,10 @@ export PDK_ROOT PDK
 
 CELLS    := isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-BLOCKS   := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
+LEAVES   := $(patsubst signoff/%.toml,%,$(wildcard signoff/isebuf_*.toml))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test signoff blocks layout crossings levels mismatch clean $(BLOCKS:%=block-%)
+.PHONY: all run check test signoff blocks layout crossings levels mismatch clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq
@@ -53,13 +53,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/gds_layers.py
 	$(PYTHON_EXE) layout/gds_layers.py build/layout/$*/$*.gds $@
 
 # Block benches at tt
-blocks: $(BLOCKS:%=block-%)
+# Each drawn leaf's configuration names its benches, which signoff runs on
+# the extraction.
+blocks: $(LEAVES:%=block-%)
 
-$(BLOCKS:%=block-%): block-%: benches/blocks/%.sp $(NETLISTS)
-	@rm -rf build/blocks/$* && mkdir -p build/blocks/$*
-	@cp $(SPICEINIT) build/blocks/$*/.spiceinit
-	cd build/blocks/$* && ngspice -b ../../../$< 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' ; \
-	  ! grep -qiE '^error|fatal' run.log
+$(LEAVES:%=block-%): block-%: $(NETLISTS) layout
+	@for bench in $$($(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/$*.toml', 'rb'))['bench']))"); do \
+	  signoff sim signoff/$*.toml $$bench --corner tt || exit 1; \
+	done
 
 # Follower benches at tt
 # Each bench's rows are shown, and a bench whose rows are missed or not

@@ -55,11 +55,4 @@ for k, n in enumerate(range(4)):
     s.mos('nmos', f'MIN{n}', x, -220, f'trimb{n}', f'trim{n}', 'vss', 'vss', '0.5u', '0.13u')
 s.text('static logic, minimum size', 3090, -120)
 
-s.text('Wire capacitance', -40, 180, 0.3)
-nets = [(n, '1f', 5) for n in chain[1:8] + taps[1:16]]
-nets += [(n, '2f', 10) for n in ['tap3', 'tap2', 'tap1', 'tap0']]
-nets += [(f'trimb{n}', '2f', 10) for n in range(4)]
-for i, (net, c, um) in enumerate(nets):
-    s.wirecap(net, 200 * (i % 12), 300 + 220 * (i // 12), c,
-              f'{c.rstrip("f")} fF: {um} um of\nMetal2 at 0.2 fF/um' if i in (0, 17) else None)
 s.write()
