@@ -46,7 +46,7 @@ build/cells:
 # subcell for every changed device parameter.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl layout/gds_layers.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/gds_layers.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no GDS for $<"; exit 1; }
