@@ -32,7 +32,4 @@ s.mos('nmos', 'MCAS', 1600, -220, 'pgate', 'dtail', 'casc', 'vss', '1u', '8u',
       note='Gate at dtail (V2 + VSG), so casc\nsits near node B over supply and\ntemperature. A gate at v1 follows vdd.')
 s.mos('nmos', 'MCONV', 1600, -60, 'casc', 'ngate', 'vss', 'vss', '2u', '8u', note='copy of the Ir\' sink unit')
 
-s.text('Wire capacitance', -40, 60, 0.3)
-for i, (net, c, um) in enumerate([('ni1', '1f', 5), ('dtail', '2f', 10), ('dd', '2f', 10), ('ncomp', '1f', 5), ('casc', '1f', 5)]):
-    s.wirecap(net, 300 * i, 160, c, f'{c.rstrip("f")} fF: {um} um of Metal2\nat 0.2 fF/um')
 s.write()
