@@ -49,8 +49,12 @@ meas tran vab_final avg vab from=29u to=30u
 meas tran vrep_final avg vrep from=29u to=30u
 
 * settled: output within 1 mV, output current within 2 %
+* A signal that never leaves its band after the ramp has settled by the end
+* of the ramp. The measure then finds nothing and keeps the preset value.
 let out_error = abs(v(out) - out_final)
 let ip_error = abs(ip - ip_final)/ip_final
+let out_last = 1.1u
+let ip_last = 1.1u
 meas tran out_last when out_error=1e-3 fall=last from=1.1u to=29u
 meas tran ip_last when ip_error=0.02 fall=last from=1.1u to=29u
 let settled_us = (max(out_last, ip_last) - 1.1u)*1e6
@@ -69,6 +73,7 @@ let startup_us = state_ok*settled_us + (1 - state_ok)*1000
 
 * battery and inrush
 let vab_90_target = 0.9*vab_final
+let vab_90 = 0
 meas tran vab_90 when vab=vab_90_target rise=last from=0 to=29u
 let vab_90_us = (vab_90 - 1.1u)*1e6
 meas tran ip_peak max ip from=0 to=30u
