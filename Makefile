@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEAVES   := $(patsubst signoff/%.toml,%,$(wildcard signoff/isebuf_*.toml))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test signoff blocks layout crossings levels mismatch clean $(LEAVES:%=block-%)
+.PHONY: all run check test signoff blocks layout crossings levels mismatch diagnostics clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq
@@ -78,6 +78,12 @@ run: $(NETLISTS) layout
 # mismatch, each written to doc/ by isebuf/records.py.
 crossings levels mismatch: $(NETLISTS) layout
 	$(PYTHON) -m isebuf.records $@
+
+# Review diagnostics on the schematic
+diagnostics: $(NETLISTS)
+	@for bench in balance switches replica_step pins; do \
+	  signoff sim benches/diagnostics.toml $$bench --schematic || exit 1; \
+	done
 
 # Test command
 check: test signoff

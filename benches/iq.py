@@ -67,11 +67,13 @@ def main():
     supply, output = sweep(trim_header, netlist, folder, "trim", range(16))
     result = trim.choose_code(lambda code: supply[code], SUBTRACT_UA)
     estimate_error = result.estimate_ua - output[result.code]
+    ideal = trim.choose_code(lambda code: output[code], 0.0)
 
     # held code and nominal code at the corner
     _, corner_output = sweep(header, netlist, folder, "corner", sorted({result.code, 8}))
 
     print(f"code = {result.code}")
+    print(f"code_from_output = {ideal.code}")
     print(f"estimate_error_ua = {estimate_error:.4f}")
     print(f"iq_ua = {corner_output[result.code]:.4f}")
     print(f"iq_untrimmed_ua = {corner_output[8]:.4f}")
