@@ -54,24 +54,14 @@ row $nmos $xmcb $ymcb 5 1 $gap {{Dcb1 1} {Mcb1 1} {Mcb2 1} {Dcb2 1}}
 set xend [row $pmos $xdiode $ymb 20 2 0 {{Mb3 1}}]
 
 # Rb is turned so that R2 is on the left
-box values 1.0 $yres 1.0 $yres
-magic::gencell sg13g2::rppd Rb w 1 l 76 guard 0 bar 0
-select cell Rb
-rotate 90
-select clear
+turned_resistor Rb 1.0 $yres 76
 
 # -----------------------------------------------------------------------------
 # Wells and ties
 # -----------------------------------------------------------------------------
 
-# The well is tied above and below Mb3, because its 20 um finger would leave
-# the foot beyond 20 um of one tie (LU.a).
-set ybase  [expr {$level(vdd) - 0.15}]
-box values [expr {$xdiode - 1.5}] [expr {$ybase - 0.55}] \
-           [expr {$xend + 1.5}] [expr {$ywell + 0.8}]
-paint nwell
-welltap [expr {$xdiode - 1.0}] $ywell [expr {$xend + 1.0}] [expr {$ywell + 0.3}]
-welltap [expr {$xdiode - 1.0}] $ybase [expr {$xend + 1.0}] [expr {$ybase + 0.3}]
+set ybase [expr {$level(vdd) - 0.15}]
+tied_well $xdiode $xend $ybase $ywell 1.5 1.0
 
 subtap 0.5 $ytie 78.5 [expr {$ytie + 0.3}]
 subtap [expr {$xleft - 2.5}] $ytie2 [expr {$xright + 1.5}] [expr {$ytie2 + 0.3}]

@@ -68,25 +68,14 @@ row $nmos $xml $yml 6 1 $gap {
     {Dl1 1} {Ml1a 2} {Ml2a 2} {Ml2b 2} {Ml1b 2} {Dl2 1}}
 
 # Rcas lies under the mirror, turned so that R2 is on the left
-set xres [expr {$centre - (27 + 0.86) / 2.0}]
-box values $xres $yres $xres $yres
-magic::gencell sg13g2::rppd Rcas w 1 l 27 guard 0 bar 0
-select cell Rcas
-rotate 90
-select clear
+turned_resistor Rcas [expr {$centre - (27 + 0.86) / 2.0}] $yres 27
 
 # -----------------------------------------------------------------------------
 # Wells and ties
 # -----------------------------------------------------------------------------
 
-# The well is tied above and below the row, because the 20 um tail fingers
-# would leave the foot of the row beyond 20 um of one tie (LU.a).
-set ybase  [expr {$level(vdd) - 0.15}]
-box values [expr {$left - 2.0}] [expr {$ybase - 0.55}] \
-           [expr {$right + 2.0}] [expr {$ywell + 0.8}]
-paint nwell
-welltap [expr {$left - 1.5}] $ywell [expr {$right + 1.5}] [expr {$ywell + 0.3}]
-welltap [expr {$left - 1.5}] $ybase [expr {$right + 1.5}] [expr {$ybase + 0.3}]
+set ybase [expr {$level(vdd) - 0.15}]
+tied_well $left $right $ybase $ywell 2.0 1.5
 
 set xtie1 [expr {$centre - 15.5}]
 set xtie2 [expr {$centre + 15.5}]

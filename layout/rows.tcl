@@ -189,3 +189,23 @@ proc lift {x y1 y2} {
     wire metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
     stack 1 4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
+
+# rppd turned a quarter, R2 on the left
+proc turned_resistor {name x y length} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::rppd $name w 1 l $length guard 0 bar 0
+    select cell $name
+    rotate 90
+    select clear
+}
+
+# n-well over a pMOS row with a tie strip above and below
+# A 20 um finger would leave the foot of the row beyond 20 um of a single
+# tie (LU.a), so the well is tied at both ends of the fingers.
+proc tied_well {x1 x2 ybase ywell well_margin tie_margin} {
+    box values [expr {$x1 - $well_margin}] [expr {$ybase - 0.55}] \
+               [expr {$x2 + $well_margin}] [expr {$ywell + 0.8}]
+    paint nwell
+    welltap [expr {$x1 - $tie_margin}] $ywell [expr {$x2 + $tie_margin}] [expr {$ywell + 0.3}]
+    welltap [expr {$x1 - $tie_margin}] $ybase [expr {$x2 + $tie_margin}] [expr {$ybase + 0.3}]
+}
