@@ -26,18 +26,22 @@ class RecordError(RuntimeError):
 # signoff runs
 # -----------------------------------------------------------------------------
 
-def simulate(config, bench, corner, at=None, samples=None):
+def simulate(config, benches, corners, at=None, samples=None, out=None):
     """One signoff sim run; returns its exit status, output and spec folder."""
-    command = ["signoff", "sim", str(config), bench, "--corner", corner]
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners)]
     for setting in at or []:
         command += ["--at", setting]
     if samples:
         command += ["--samples", str(samples)]
+    if out:
+        command += ["--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if "Not a sign-off" not in result.stdout:
         raise RecordError(f"{' '.join(command)} did not finish:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    name = tomllib.loads(Path(ROOT, config).read_text()).get("name", Path(config).stem)
-    return result.returncode, result.stdout, ROOT / "build/signoff" / f"{name}.sim.{bench}" / "spec"
+    if out is None:
+        name = tomllib.loads(Path(ROOT, config).read_text()).get("name", Path(config).stem)
+        out = ROOT / "build/signoff" / f"{name}.sim.{benches[0]}"
+    return result.returncode, result.stdout, Path(ROOT, out) / "spec"
 
 
 def table_rows(spec):
@@ -126,20 +130,25 @@ def crossings(output):
         path, corners = crossing_config(config, folder)
         rows = []
         for bench, at in benches:
-            for corner in corners:
-                status, output_text, spec = simulate(path, bench, corner, at)
-                for cells in table_rows(spec):
-                    rows.append([bench, corner, cells[0], cells[1], f"{cells[2]} {cells[3]}", cells[4], cells[7]])
-                    misses += "missed" in cells[7] or "not measured" in cells[7]
-                if status and not any(r[1] == corner and r[0] == bench for r in rows):
-                    rows.append([bench, corner, "(no row)", "", "", "", f"signoff sim exit {status}"])
+            out = folder / f"{path.stem}.{bench}"
+            status, text, spec = simulate(path, [bench], corners, at, out=out.relative_to(ROOT))
+            verdicts = {cells[0]: cells for cells in table_rows(spec)}
+            for row in values(spec):
+                parts = row["where"].split()
+                rows.append([bench, row["row"], parts[0], " ".join(parts[1:]), f"{row['value']} {row['unit']}"])
+            for name, cells in verdicts.items():
+                rows.append([bench, "", "all", "", f"{cells[1]}: {cells[7]}, worst {cells[2]} {cells[3]} at {cells[4]}"])
+                misses += "missed" in cells[7] or "not measured" in cells[7]
+            if status and not verdicts:
+                rows.append([bench, "", "all", "", f"signoff sim exit {status}, no row"])
         body.append(f"{config}\n{'-' * len(config)}\n\n"
-                    f"Each line is signoff's own verdict for one bench at one crossing corner.\n\n"
-                    + list_table(["bench", "corner", "row", "limit", "worst", "where", "status"], rows,
-                                 [8, 9, 30, 10, 10, 16, 17]))
+                    f"Each value is one run; the lines marked all give signoff's own verdict\n"
+                    f"over every crossing corner.\n\n"
+                    + list_table(["bench", "row", "corner", "setting", "value or verdict"], rows,
+                                 [8, 16, 10, 10, 40]))
     document(output, "isebuf crossing runs", "rows at the crossing corners",
-             "The corners are in benches/crossings/corners.toml. Missed rows: "
-             f"{misses}.\n\n" + "\n".join(body))
+             f"The corners are in benches/crossings/corners.toml. Rows missed or not\n"
+             f"measured: {misses}.\n\n" + "\n".join(body))
 
 
 # -----------------------------------------------------------------------------
@@ -149,7 +158,7 @@ def crossings(output):
 def levels(output):
     figures = {}
     for corner in LOCKED:
-        status, text, spec = simulate("signoff/isebuf.toml", "openloop", corner, ["code=8", "level=0.05,0.25,0.35"])
+        status, text, spec = simulate("signoff/isebuf.toml", ["openloop"], [corner], ["code=8", "level=0.05,0.25,0.35"])
         for row in values(spec):
             where = dict(part.split("=") for part in row["where"].split()[1:])
             key = (corner, float(where["level"]))
@@ -170,7 +179,7 @@ def levels(output):
 # -----------------------------------------------------------------------------
 
 def mismatch(output, samples):
-    status, text, spec = simulate("signoff/isebuf.toml", "iq", "tt", samples=samples)
+    status, text, spec = simulate("signoff/isebuf.toml", ["iq"], ["tt"], samples=samples)
     summary = [line for line in text.splitlines() if line.startswith("iq tt mismatch:")]
     if len(summary) != 1:
         raise RecordError("signoff printed no mismatch summary for the iq bench")
