@@ -10,12 +10,25 @@ isebuf design review
 -----------
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second reading added case R1. Each finding
-is a case that fails the plan as first written. The table gives its severity,
-the fix taken into the design and the run that covers it. Runs named
-"sign-off run" are ``signoff run signoff/isebuf.toml`` at commit c29cb24, on
-the schematic at the four locked corners; the others are ``signoff sim`` runs
-of the named bench on the same commit.
+specification and the plan, and a second reading added case R1. The first
+cut was then reviewed by reading its netlists and benches and running single
+benches, which added F1 to F4, N1 and N2. Each finding is a case that fails
+the plan or the first cut as written. The table gives its severity, the fix
+taken into the design and the run that covers it.
+
+The runs are named as follows.
+
+* The sign-off run is ``signoff run signoff/isebuf.toml`` at commit 5688259.
+  Every leaf cell is simulated from its extraction, with the estimated
+  wiring between cells of ``netlist/isebuf.spice``, at the five locked
+  corners.
+* Bench runs are ``signoff sim signoff/isebuf.toml BENCH`` at commit
+  efe587f, on the same circuit and netlists.
+* Diagnostic runs are ``make diagnostics`` (``signoff sim`` of
+  ``benches/diagnostics.toml`` with ``--schematic``) at commit efe587f.
+* The crossing, input-level and mismatch tables are ``doc/crossings.rst``,
+  ``doc/levels.rst`` and ``doc/mismatch.rst``, written by ``make crossings``,
+  ``make levels`` and ``make mismatch``.
 
 .. list-table::
    :header-rows: 1
@@ -32,26 +45,26 @@ of the named bench on the same commit.
      - serious
      - Both loop benches use double injection (Middlebrook's voltage and
        current injection combined).
-     - Done. The replica bench prints both readings. Sign-off run, ff_cold:
-       code 0 reads 70.8° by voltage alone and 67.4° combined, code 15 reads
-       91.5° and 83.7°. The replica_step bench (a 2 % ibias step) rings in
-       the same order: ngate overshoots 12.7 % at ff_cold code 0, 6.8 % at
-       tt code 0 (71.4°) and under 0.1 % at code 15. The overshoot is larger
-       than a two-pole loop with these margins gives (about 5 % at 67°),
-       because the step enters through I1, I2 and the DA tail at once, so
-       this check is only a ranking.
+     - Done. The replica bench prints both readings. Bench run at ff_cold:
+       code 0 reads 64.2° by voltage alone and 60.4° combined, code 15
+       reads 79.9° and 72.3°. The sign-off run's worst margin is 60.4°
+       (ff_cold, code 0). In the replica_step diagnostic (a 2 % ibias
+       step) ngate overshoots 11.1 % at ff_cold, 5.0 % at tt and under
+       1 % at ss, which ranks the corners in the same order. The step
+       enters through I1, I2 and the DA tail at once, so this check is
+       only a ranking.
    * - S2
      - The trim estimate drifts over process because the battery and replica
        currents move, and a bias source from vdd is not subtracted.
      - serious
-     - R = 100 kΩ, R' = 4R, ibias from the bench's own source, one constant
-       (84.8 µA) subtracted.
-     - Partly open. The iq bench prints the estimate error at every corner:
-       0.0 µA at tt, −4.2 µA at ss, +4.9 µA at ff, against a ±3 µA budget.
-       The trimmed current still lies in 95.2 µA to 100.7 µA. Choosing the
-       code from I(vddo) in the same trim sweeps gives 8 at tt, 11 at ss and
-       6 at ff, against the routine's 8, 13 and 4, so the estimate error
-       costs two of the 2.3 µA steps at ss and ff.
+     - R = 200 kΩ (two sinks) and R' about 4R, ibias from the bench's own
+       source, cascoded bias mirrors, one constant (75.0 µA) subtracted.
+     - Done. The iq bench prints the estimate error, and the stretch row
+       trim_estimate_error holds it to ±3 µA at every corner. Sign-off
+       run: 0.03 µA at tt, −1.68 µA at ss, +2.10 µA at ff. Bench run: the
+       routine picks codes 8, 12 and 5 at tt, ss and ff, and the code
+       chosen from I(vddo) in the same sweep is 8, 11 and 6, one step
+       apart at ss and ff.
    * - S3
      - The offset budget had no room for systematic offset, and 2.5 mV σ
        fails 30 samples often.
@@ -59,65 +72,72 @@ of the named bench on the same commit.
      - σ ≤ 1.9 mV and mean ≤ 1 mV targets; matched mirror drains (a
        self-biased cascode mirror); converter cascode holding its V_DS near
        the sinks'.
-     - Done for 30 samples. Sign-off run: mean −0.52 mV, σ 1.31 mV.
-       The balance bench without mismatch prints, at tt, ss_hot, ss_cold and
-       ff_cold: out − inp −0.75, −0.59, −0.85, −0.74 mV; mirror drains
-       1.8, 2.8, 1.5, 1.5 mV apart (Y is 33 mV to 43 mV above the diode-side
-       cascode drain, which the cascode shields); top less bottom Ir 55, 37,
-       52, 43 nA. Outside CI, ``signoff sim`` of the offset bench with
-       300 samples (seeds 1 to 300, so the 30 of CI among them) gives mean
-       −0.69 mV, σ 1.20 mV and a mean ± 3σ span of −4.29 mV to 2.90 mV.
+     - Done for 30 samples. Sign-off run: mean ± 3σ from −4.54 mV to
+       3.84 mV (mean −0.35 mV, σ 1.40 mV). The balance diagnostic without
+       mismatch gives out − inp of −0.14, 0.09, −0.39, 1.49 and −0.12 mV at
+       tt, ss_hot, ss_cold, ff_hot and ff_cold, mirror drains 3.7 mV to
+       13.9 mV apart (Y sits 85 mV to 112 mV above the diode-side gate,
+       which the cascode shields), and top less bottom Ir from −89 nA to
+       14 nA. Bench run of offset with 300 samples (seeds 1 to 300): mean
+       ± 3σ from −3.95 mV to 3.74 mV, σ 1.28 mV. The systematic offset at
+       ff_hot (1.5 mV) exceeds the 1 mV target; the offset row is taken
+       at tt.
    * - S4
      - The unity-gain frequency spreads 1.75 times, so 22 MHz at tt leaves
        15 MHz at ss_hot.
      - serious
-     - gm1/(2π·Cc) near 27 MHz at tt; ff_cold code 0 treated as the margin
+     - gm1/(2π·Cc) near 25 MHz at tt; ff_cold code 0 treated as the margin
        corner and ss_hot code 0 as the bandwidth corner.
-     - Done on the schematic. Sign-off run, codes 0, 8, 15: ss_hot 19.1,
-       19.5, 19.7 MHz with 82.3°, 84.0°, 85.2°; ff_cold 32.8, 34.7, 36.0 MHz
-       with 72.5°, 77.3°, 80.6°. The extracted run is to come.
+     - Done on the extracted leaves. Sign-off run, codes 0, 8, 15:
+       ss_hot 17.96, 18.15, 18.29 MHz with 79.4°, 80.6°, 81.5°; ff_cold
+       28.36, 29.58, 30.40 MHz with 69.7°, 73.8°, 76.7°; ff_hot 21.56,
+       22.17, 22.61 MHz with 69.1°, 72.2°, 74.7°. The wiring between
+       cells is still estimated.
    * - S5
      - Passives at the opposite corner to the transistors cost about 8° of
        margin.
      - serious
      - Design for 62° or more at every locked corner and code; crossing
        runs outside CI.
-     - To come with the corner work (pending row isebuf_crossings).
+     - Done. The crossing table holds openloop, settle, iq, function,
+       replica and startup, and every leaf's block bench, at ss_cold,
+       ff_hot_low, ss_hot_high, ff_hot, ss_cold_bcs, ss_hot_bcs and
+       ff_cold_wcs. Its state is given in section 2.
    * - S6
      - The model's settling agreement is fragile when the loop rings.
      - serious
      - 70° at code 8 at every corner; model poles fitted per corner.
-     - To come with the model (pending rows). Code 8 margin is already
-       77.3° or more at every locked corner.
+     - To come with the model (pending rows). Sign-off run: the code 8
+       margin is 72.2° or more at every locked corner.
    * - M1
      - Minimum-length trim switches are off at ss, −10 °C, 1.08 V.
      - minor
      - L = 0.4 µm; on-resistance under a tenth of its segment.
-     - Done. Switches bench at ss_cold, code 0: 204 Ω on the 3.1 kΩ LSB,
-       453 Ω to 454 Ω on the others (6.2 kΩ and up); at code 15 all are off
-       (above 2 TΩ).
+     - Done. Switches diagnostic at ss_cold, code 0: 229 Ω on the 3.1 kΩ
+       LSB and 512 Ω to 513 Ω on the others (6.2 kΩ and up); at code 15
+       all are off (above 1.8 TΩ).
    * - M2
      - About 1 mA flows through the output pair until the battery is set.
      - minor
      - The startup bench prints the peak and the battery's 90 % time.
-     - Done. Sign-off run: peak I(vddo) 762 µA (tt), 386 µA (ss_hot),
-       302 µA (ss_cold), 1.47 mA (ff_cold); V(x) − V(y) reaches 90 % 0.77 µs
-       to 1.88 µs after the ramp.
+     - Done. Bench run: peak I(vddo) 581 µA (tt), 287 µA (ss_hot),
+       215 µA (ss_cold), 1.02 mA (ff_hot), 1.15 mA (ff_cold); V(x) − V(y)
+       reaches 90 % 1.5 µs to 3.5 µs after the ramp.
    * - M3
      - A push of 3·IQ leaves the other device at 7 µA.
      - minor
      - Push below 2.4·IQ; the settle bench prints both peaks.
-     - Done. Sign-off run: peaks 157 µA to 225 µA (at most 2.25·IQ), lowest
-       device current 30.3 µA (ss_cold).
+     - Done. Bench run: peaks 155 µA to 185 µA (at most 1.85·IQ), lowest
+       device current 40.3 µA (ss_cold).
    * - M4
      - Pin currents carry about 2 µA of capacitive current in a step.
      - minor
      - Compare pin and drain current once at tt.
-     - Done with the pins bench (``signoff sim``). Over both steps the pin
-       and drain currents differ by up to 7.3 µA (Moutp) and 4.3 µA (Moutn)
-       at tt, near the edges. At the minimum they agree: 38.29 µA from the
-       drain against 38.21 µA from the pin at tt, 30.33 µA against 30.26 µA
-       at ss_cold. The datasheet is to state this.
+     - Done with the pins diagnostic. Over both steps the pin and drain
+       currents differ by up to 7.3 µA (Moutp) and 3.2 µA (Moutn) at tt,
+       near the edges. The lowest drain current is 45.9 µA at tt, against
+       47.7 µA from the pins in the settle bench. The datasheet is to
+       state this.
    * - M5
      - The supply table left ibias out.
      - minor
@@ -127,9 +147,8 @@ of the named bench on the same commit.
      - X follows Y above about 2 MHz, not a few hundred kHz.
      - minor
      - Cb ≥ 10·C_X as the budget.
-     - Done on gate and wiring capacitance: Cb = 2.65 pF against 0.23 pF
-       (output block bench). With the Miller part of Moutp's C_gd the ratio
-       is 5.2; raising Cb to 5 pF gained 0.2° only.
+     - Done on the first cut: Cb = 2.65 pF against 0.23 pF of gate and
+       wiring at X. Not measured again on the extracted cells.
    * - R1
      - The extracted rows can all pass on schematics, and no assembled
        layout or analog configuration is planned, so wiring between cells is
@@ -138,5 +157,122 @@ of the named bench on the same commit.
      - An assembled isebuf layout with bforce and bsense as separate pins,
        joined outside, and an analog configuration applying the extracted
        rows and the replica row to it.
-     - Not built yet. Listed in ``signoff/pending`` (isebuf_layout,
+     - Partly done. Every leaf is drawn and simulated from its extraction
+       in the sign-off run, and each passes DRC, LVS and one row in its own
+       analog configuration. The wiring between cells is still estimated,
+       and the assembly is listed in ``signoff/pending`` (isebuf_layout,
        isebuf_extracted).
+   * - F1
+     - The open-loop gain is 49.7 dB at ff, 1.32 V, 105 °C, code 0, because
+       Y at 0.24 V leaves the mirror and the Ir sinks in triode.
+     - serious
+     - Moutn as ten 2.8 µm fingers (Y near 0.29 V there), the battery at
+       half current with 2u/8u sinks and 4u/8u sources, Rcas 7 kΩ. The
+       locked corner ff_hot and the gain at every code cover it.
+     - Done. Sign-off run: 57.30 dB at ff_hot, code 0, and at least
+       59.95 dB at every other corner and code. The margin at ff_cold,
+       code 0 is 69.7° and the unity-gain frequency at ss_hot, code 0 is
+       17.96 MHz.
+   * - F2
+     - The held quiescent current reaches 115.2 µA at ss, 1.32 V, 105 °C,
+       because M1 and M2 do not copy the output devices and the bias
+       mirrors follow their V_DS.
+     - serious
+     - M1 and M2 as an eleventh finger of Moutp and Moutn; cascoded bias
+       mirror and I1 sink; a 1/8 unit in R' to centre the trim.
+     - Done. Sign-off run: 95.6 µA to 111.0 µA at the five corners. The
+       crossing table adds ss and ff at 1.32 V, 105 °C and the passive
+       crossings. Mismatch at tt (30 samples): 84.2 µA to 117.3 µA before
+       trim and 95.4 µA to 101.5 µA after.
+   * - F3
+     - The start-up row passes with the replica loop dead.
+     - serious
+     - The startup bench compares the end state with V1 − V2 scaled by
+       R/R' and with class-AB bounds on the output current, and reports a
+       wrong state as a 1 ms start-up.
+     - Done. The planted fault replica_inputs_swapped (the DA inputs
+       swapped in the replica schematic and layout alike) fails the
+       startup row at every corner in the sign-off run. ngate tied to
+       vss, tried on a copy of the replica netlist, fails it too.
+   * - F4
+     - Gain and bandwidth fall at the low end of the input range.
+     - minor
+     - openloop takes the input level as a parameter; ``make levels``
+       records 0.05 V, 0.25 V and 0.35 V at every locked corner.
+     - Done. The input-level table gives 32.0 dB and 11.8 MHz at tt with
+       0.05 V in, and 17.4 dB and 6.5 MHz at ss_hot, where the higher Y of
+       F1 leaves the pair little V_SD. No locked row is taken there; the
+       follower error over the range is 3.3 mV at worst.
+   * - N1
+     - ``make run`` and a failed netlist hide failure.
+     - minor
+     - ``make run`` keeps signoff's status; the netlist rule removes its
+       output on any failure, shows xschem's log and refuses a netlist
+       without devices.
+     - Done. A garbled schematic on a copy stops make with "no devices"
+       and leaves no netlist.
+   * - N2
+     - Benches accept a trim code outside 0 to 15.
+     - minor
+     - ``benches/trimcode.spice``, included by the fixture and the startup
+       bench, stops ngspice on a code outside 0 to 15.
+     - Done. settle at code 17 is reported as not measured, with the
+       error naming trim_code_outside_0_to_15.
+
+2. Crossings
+------------
+
+The crossing table (``make crossings``, commit a46db2c, on the circuit of the
+sign-off run) runs each bench below at ss_cold, ff_hot_low (ff, 1.08 V,
+105 °C), ss_hot_high (ss, 1.32 V, 105 °C), ff_hot, ss_cold_bcs, ss_hot_bcs
+and ff_cold_wcs. Every binding row and every leaf's own row is met there.
+The worst figures over those corners are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - row
+     - limit
+     - worst
+     - corner
+   * - open-loop DC gain, codes 0 and 15
+     - ≥ 55 dB
+     - 57.30 dB
+     - ff_hot, code 0
+   * - unity-gain frequency, codes 0 and 15
+     - ≥ 15 MHz
+     - 18.22 MHz
+     - ss_hot_high, code 0
+   * - phase margin, codes 0 and 15
+     - ≥ 55°
+     - 68.95°
+     - ff_hot_low, code 0
+   * - settling
+     - ≤ 150 ns
+     - 63.8 ns
+     - ss_hot_high
+   * - lowest output-device current
+     - ≥ 10 µA
+     - 40.1 µA
+     - ss_cold_bcs
+   * - held quiescent current
+     - 85 µA to 115 µA
+     - 95.2 µA to 110.96 µA
+     - ss_cold_bcs, ff_hot
+   * - follower error
+     - ≤ 9 mV
+     - 3.31 mV
+     - ff_hot_low
+   * - replica loop margin, codes 0 and 15
+     - ≥ 55°
+     - 65.3°
+     - ff_cold_wcs, code 0
+   * - start-up
+     - ≤ 10 µs
+     - 4.53 µs
+     - ss_cold
+
+The held current at ss and ff with 1.32 V and 105 °C is 110.94 µA and
+110.96 µA. The untrimmed current at code 8 (a stretch row) reaches
+117.6 µA at ff_hot, the only row missed in the table.

@@ -57,3 +57,64 @@ The shell here carries PDK=sky130A, which a conditional assignment in the
 Makefile let through. xschem then loaded the other kit's xschemrc, wrote
 every IHP device as a missing symbol and still exited 0. The Makefile now
 fixes PDK to ihp-sg13g2 and rejects a netlist that names a missing symbol.
+
+7. Open-loop gain 49.7 dB at ff, 105 °C
+---------------------------------------
+
+With Moutn at 40 µm the quiescent Y fell to 0.24 V at ff, 1.32 V, 105 °C.
+That left the cascode mirror (about 0.13 V for each device in weak
+inversion at 105 °C) and the 1u/4u Ir sinks in triode, and the conductance
+at Y doubled. Wider sinks gained 1.5 dB, and longer mirror devices gained
+under 1 dB at a cost in phase margin, so the remedy had to be a higher Y.
+Moutn is now ten 2.8 µm fingers, which lifts Y by about 50 mV, and the
+battery runs at half its current (R of eight units, two sinks and two
+sources at L = 8 µm), which halves its load on Y. Rcas rose from 6 kΩ to
+7 kΩ. The openloop bench (``signoff sim``, every code) then gives 57.3 dB at
+ff_hot, code 0, and at least 58.4 dB at the crossing corners.
+
+8. Quiescent current following the supply
+-----------------------------------------
+
+With the code held, the quiescent current rose 15 % from 1.08 V to 1.32 V
+at ss, 105 °C. Two causes were found in the operating point. First, the
+trim scales V_AB by 16/R' (in units), and V_AB = vdd − V_SG1 − V_GS2 holds
+the whole supply, so at any code but 8 a share of the supply reaches the
+output pair's gate-source sum. Second, I1 and I2 came from 2 µm NMOS
+mirrors at V_DS from 0.3 V to 0.98 V, and rose 5 % to 6 % with the supply.
+The bias mirror is now a self-biased cascode (Rb carries ibias, so the
+cascode gates sit 0.2 V above nbias), and its gate line also cascodes the
+I1 sink. M1 and M2 became one finger of Moutp and Moutn, so the process
+spread before trim fell and the chosen codes moved towards 8, where the
+trim lets no supply through. A 1/8 unit added to R' centred the range.
+The iq bench at tt, ss and ff, each at 1.08 V and 1.32 V and at −10 °C and
+105 °C, now holds 95.3 µA to 111.0 µA.
+
+9. Follower error 8.8 mV at ss, 105 °C
+--------------------------------------
+
+The first step of note 7 used 20 µm for Moutn. Y then sat at 0.47 V at ss,
+105 °C with 0.05 V at the input, while the pair's common source was near
+0.55 V, so the pair had about 80 mV of V_SD and the follower error rose
+from 2.2 mV to 8.8 mV against the 9 mV limit. Moutn at 28 µm balances the
+two corners. The follower error is then 3.3 mV at worst (ff_hot), and the
+gain at ff_hot 57.3 dB. The loop gain at 0.05 V input stays low at ss_hot
+(17 dB, 6.5 MHz) and is recorded in the input-level table.
+
+10. Start-up passing with a dead replica loop
+---------------------------------------------
+
+The startup bench measured settling against the run's own final value, so
+a replica loop with ngate tied to ground started in 0.15 µs with 770 µA in
+the output pair. The bench now compares the end state with V1 − V2 scaled
+by R/R' and with class-AB bounds on the output current, and reports a
+wrong end state as a 1 ms start-up. At ff_hot the battery sits 20 mV
+(3 %) below its target, so the band is 5 % of the target plus 10 mV.
+
+11. Bias copy 16 % low with split fingers
+-----------------------------------------
+
+Drawing Mb3 (20 µm, one finger) as four 5 µm fingers dropped the pbias copy
+from 9.97 µA to 8.37 µA in the bias cell's own bench, because the model's
+narrow-width threshold shift differs between 5 µm and 20 µm fingers while
+the tail and MI2 stay at 20 µm. Every device now keeps its schematic finger
+width in the layout, so Mt1 to Mt4 and Mb3 are single 20 µm fingers.

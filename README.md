@@ -15,7 +15,9 @@ A pMOS pair with a cascoded NMOS mirror drives node Y, the gate of Moutn. The
 floating battery holds X, the gate of Moutp, at Y + V_AB. Its resistor R
 carries Ir from a pMOS source to an NMOS sink, and Cb across R ties X to Y at
 high frequency. The replica loop sets Ir so that V_AB equals V_XQ − V_YQ of two
-1:10 replica diodes, which gives the output pair 100 µA.
+replica diodes, M1 and M2, each an eleventh finger beside the ten of Moutp and
+Moutn, which gives the output pair 100 µA. The 10 µA bias current is copied by
+cascoded NMOS mirrors, whose cascode gates also hold the I1 sink.
 
 ```
    vdd                          vdd                    vddo
@@ -32,48 +34,58 @@ high frequency. The replica loop sets Ir so that V_AB equals V_XQ − V_YQ of tw
 
  replica: V1 (M1, I1 = 10 uA) -- R' with trim -- B -- Ir' sink (ngate)
           V2 (M2, I2 = 10 uA)    DA(B, V2) -> ngate -> converter -> pgate
+          R = 8 units, R' = 15 1/8 units + trim, Ir = 2 Ir'
 ```
 
 ## 2. Results
 
 The figures below come from `signoff run signoff/isebuf.toml` at commit
-c29cb24, on the schematic with estimated wire capacitance, at the four locked
-corners (tt; ss at 1.08 V and 105 °C or −10 °C with wcs passives; ff at
-1.32 V and −10 °C with bcs passives). No layout is drawn yet, so no figure is
-from an extracted netlist. The worst corner is named beside each figure.
+5688259. Every leaf cell is drawn and simulated from its extraction, while
+the wiring between cells is still the estimate in `netlist/isebuf.spice`,
+because the assembled layout does not exist yet. The run covers the five
+locked corners: tt; ss at 1.08 V and 105 °C or −10 °C with wcs passives; ff
+at 1.32 V and 105 °C or −10 °C with bcs passives. The worst corner is named
+beside each figure.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| open-loop DC gain | ≥ 55 dB | 59.1 dB | ss_hot | met, schematic |
-| unity-gain frequency, every code | ≥ 15 MHz | 19.1 MHz | ss_hot, code 0 | met, schematic |
-| phase margin, every code | ≥ 55° | 72.5° | ff_cold, code 0 | met, schematic |
-| trimmed output quiescent current | 85 to 115 µA | 95.2 µA | ff_cold | met, schematic |
-| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 110.1 µA | ff_cold | met, schematic |
-| input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.45 mV | tt | met, schematic |
-| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.3 ns | ss_hot | met, schematic |
-| lowest output-device current in the step | ≥ 10 µA | 30.3 µA | ss_cold | met, schematic |
-| total supply current, highest code | ≤ 400 µA | 201.5 µA | tt | met, schematic |
-| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 2.24 mV | ss_hot | met, schematic |
-| replica loop phase margin, every code | ≥ 55° | 67.4° | ff_cold, code 0 | met, schematic |
-| start-up after a 1 µs supply ramp | ≤ 10 µs | 2.56 µs | ss_cold | met, schematic |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.3 dB | ss_hot | missed, schematic |
+| open-loop DC gain, every code | ≥ 55 dB | 57.3 dB | ff_hot, code 0 | met, extracted leaves |
+| unity-gain frequency, every code | ≥ 15 MHz | 17.96 MHz | ss_hot, code 0 | met, extracted leaves |
+| phase margin, every code | ≥ 55° | 69.1° | ff_hot, code 0 | met, extracted leaves |
+| trimmed output quiescent current | 85 to 115 µA | 95.6 µA to 111.0 µA | ss_cold, ff_hot | met, extracted leaves |
+| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 117.6 µA | ff_hot | missed, extracted leaves |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.54 mV | tt | met, extracted leaves |
+| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.1 ns | ss_hot | met, extracted leaves |
+| lowest output-device current in the step | ≥ 10 µA | 40.3 µA | ss_cold | met, extracted leaves |
+| total supply current, highest code | ≤ 400 µA | 188.7 µA | tt | met, extracted leaves |
+| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 3.25 mV | ff_hot | met, extracted leaves |
+| replica loop phase margin, every code | ≥ 55° | 60.4° | ff_cold, code 0 | met, extracted leaves |
+| start-up after a 1 µs supply ramp | ≤ 10 µs | 4.53 µs | ss_cold | met, extracted leaves |
+| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted leaves |
+| trim estimate error (budget, stretch row) | within ±3 µA | +2.10 µA | ff_hot | met, extracted leaves |
 | model settling agreement | ≤ 10 % | | | not built |
 | THD from the model (stretch) | ≤ −60 dB | | | not built |
 
-Every row still to be met or built is listed in `signoff/pending`, which CI
-prints. The extracted rows of the specification are judged on the schematic
-until the layout exists.
+The specification takes the offset from the schematic; here it is taken with
+the leaves extracted, as signoff simulates every drawn leaf. Every row still
+to be met or built is listed in `signoff/pending`, which CI prints. The
+planted fault `replica_inputs_swapped` fails the start-up row at every corner
+in the same run. The crossing corners, the loop gain against input level and
+the trim spread with mismatch are in `doc/crossings.rst`, `doc/levels.rst`
+and `doc/mismatch.rst`.
 
 ## 3. Trim
 
 The production routine (`isebuf/trim.py`) measures the supply current at each
-of the 16 codes at 27 °C and 1.2 V, subtracts 84.8 µA and picks the code whose
-estimate is nearest 100 µA. The constant is the supply current of every branch
-but the output pair (the current drawn from vdd, not vddo) at tt, 27 °C,
-1.2 V and code 8, from the iq bench's trim sweep at commit c29cb24. The
-quiescent current rises with the code, and the routine refuses a curve that
-does not. The 10 µA bias current comes from the tester's own source into
-ibias and is not part of the supply current.
+of the 16 codes at 27 °C and 1.2 V, subtracts 75.0 µA and picks the code whose
+estimate is nearest 100 µA. The constant is the supply current of every
+branch but the output pair (the current drawn from vdd, not vddo) at tt,
+27 °C, 1.2 V and code 8. With it the iq bench reads an estimate error of
+0.03 µA at tt, −1.68 µA at ss and +2.10 µA at ff, and picks codes 8, 12 and
+5 (`signoff sim signoff/isebuf.toml iq` at commit efe587f). The quiescent
+current rises with the code, and the routine refuses a curve that does not.
+The 10 µA bias current comes from the tester's own source into ibias and is
+not part of the supply current.
 
 ## 4. Pins
 
@@ -92,7 +104,31 @@ cells in `cells/`.
 `isebuf_open` has the same pins plus bforce and bsense, the two sides of the
 replica node B, for the replica loop bench.
 
-## 5. Use
+## 5. Layout
+
+Each leaf cell is drawn by one Magic script in `layout/`, and `make layout`
+builds them into `build/layout/` (layout/gds_layers.py adds the rppd marker
+layers that Magic leaves out). Every leaf has a configuration of kind analog
+in `signoff/`, which checks DRC with the kit's KLayout deck, LVS and one row
+from its block bench on the extraction. The leaves are listed below with
+their area as `signoff run` reports it at commit 5688259.
+
+| cell | area (µm²) | own row |
+|---|---|---|
+| isebuf_input | 2607 | first-stage gain |
+| isebuf_bias | 2321 | pbias copy of ibias |
+| isebuf_replica | 5318 | loop regulation error |
+| isebuf_battery | 9001 | battery ratio at code 8 |
+| isebuf_output | 361 | I(Moutp)/I(M1) |
+| isebuf_comp | 3875 | Cc and Cb seen from y |
+
+R and R' form one common-centroid array of 23 unit strips with a dummy at
+each end, the Ir and Ir' sources and sinks are each a common-centroid row,
+and the input pair and its mirror are drawn ABBA with dummies. The planted
+fault `battery_link_missing` (one series link left out of the array script)
+fails LVS in the battery's configuration.
+
+## 6. Use
 
 The tools below must be on the path. The project needs the sign-off command
 `signoff`, which judges the benches against the locked limits. Only its
@@ -101,10 +137,12 @@ verdict SIGNOFF PASS is signed off.
 | tool | use |
 |---|---|
 | xschem | netlists the leaf cells with the kit's xschemrc |
+| magic | draws the leaf cells from the scripts in `layout/` |
 | ngspice | every bench |
-| signoff | sign-off of the benches against the locked limits |
-| Python 3 with pytest | trim routine, iq bench, tests (CI also installs numpy, scipy and matplotlib for the model to come) |
-| IHP SG13G2 kit under `$PDK_ROOT` | models and symbols |
+| signoff | sign-off of the benches, DRC and LVS against the locked limits |
+| Python with the klayout module (`$PYTHON_EXE`) | rppd marker layers in the GDS |
+| Python 3 with pytest | trim routine, iq bench, records, tests (CI also installs numpy, scipy and matplotlib for the model to come) |
+| IHP SG13G2 kit under `$PDK_ROOT` | models, symbols and device generators |
 
 The two main commands are:
 
@@ -115,17 +153,29 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 The battery and replica schematics are typed out by `cells/gen_battery.py`
 and `cells/gen_replica.py` (run them after editing), and the other four are
-drawn by hand. `make` alone netlists the cells into `build/cells`, and `make blocks` runs the
-block testbenches in `benches/blocks` at tt. `.ci/run` installs the Python
-packages, builds from source and runs `make check`.
+drawn by hand. `make` alone netlists the cells into `build/cells`. The other
+targets are listed below; the last four run outside CI.
 
-## 6. Port from the reference design
+| target | what it does |
+|---|---|
+| `make layout` | draws every leaf into `build/layout` |
+| `make blocks` | each leaf's own bench at tt, on its extraction |
+| `make crossings` | buffer and block benches at the crossing corners, into `doc/crossings.rst` |
+| `make levels` | loop gain at 0.05 V, 0.25 V and 0.35 V input, into `doc/levels.rst` |
+| `make mismatch` | the iq bench with 30 mismatch samples at tt, into `doc/mismatch.rst` |
+| `make diagnostics` | the review's device-level benches on the schematic |
+
+`.ci/run` installs the Python packages, builds from source and runs
+`make check`.
+
+## 7. Port from the reference design
 
 The reference stage ran at 1.5 V with 0.85 V thresholds, where V_SGp + V_GSn
 exceeded the supply, so its V_AB was negative and X and Y were cross-connected
 to the output gates. With sg13_lv devices at L ≥ 0.4 µm the sum is about
-0.8 V at tt, so V_AB is positive at every corner (179 mV at ss_cold, 585 mV at
-ff_cold, from the balance bench) and the connection is straight. The replica
+0.8 V at tt, so V_AB is positive at every corner (126 mV at ss_cold, 639 mV at
+ff_hot, from the balance diagnostic at commit efe587f) and the connection is
+straight. The replica
 loop therefore sets Ir' = (V_XQ − V_YQ)/R'. R and R' are rppd strips of
 25 kΩ units (1 µm × 96 µm), and the reference design's input level shift is
 not needed because the pMOS pair takes 0.05 V to 0.35 V directly. Device sizes
