@@ -222,7 +222,7 @@ The runs are named as follows.
 2. Crossings
 ------------
 
-The crossing table (``make crossings``, commit a46db2c, on the circuit of the
+The crossing table (``make crossings``, run at commit f5a1f87 on the circuit of the
 sign-off run) runs each bench below at ss_cold, ff_hot_low (ff, 1.08 V,
 105 °C), ss_hot_high (ss, 1.32 V, 105 °C), ff_hot, ss_cold_bcs, ss_hot_bcs
 and ff_cold_wcs. Every binding row and every leaf's own row is met there.
