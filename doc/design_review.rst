@@ -276,3 +276,24 @@ The worst figures over those corners are given below.
 The held current at ss and ff with 1.32 V and 105 °C is 110.94 µA and
 110.96 µA. The untrimmed current at code 8 (a stretch row) reaches
 117.6 µA at ff_hot, the only row missed in the table.
+
+3. Open points from the layout work
+-----------------------------------
+
+The points below were found while drawing the leaves and are not mended.
+
+* The input cell's own row (first-stage gain) moves by only 0.4 dB to
+  0.8 dB with one tail unit left out, and the bias cell's row (pbias copy)
+  stays inside its limits with Rb shorted. Both slips were tried on copies
+  of the schematic netlists at the cells' three corners. LVS catches them
+  in a drawn cell, and ``signoff/pending`` lists both.
+* The battery cell leaves about 1,500 µm² unused above the trim inverters,
+  an estimate from its floor plan. The trim inverters' nMOS have no guard
+  ring, because the kit generator's gate pad at 0.5 µm/0.13 µm fails M2.b
+  beside the drain strip. The switch rings tie the substrate within about
+  13 µm of them.
+* The battery's block bench copies the output devices' sizes for its load,
+  so it must follow any change to the output cell.
+* Extraction puts 17.6 fF on bforce and 25 fF to 30 fF on ngate and pgate,
+  against estimates of 2 fF to 8 fF. The replica margin at ff_cold, code 0
+  is 60.4° in the sign-off run.
