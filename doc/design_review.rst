@@ -181,8 +181,10 @@ The runs are named as follows.
      - M1 and M2 as an eleventh finger of Moutp and Moutn; cascoded bias
        mirror and I1 sink; a 1/8 unit in R' to centre the trim.
      - Done. Sign-off run: 95.6 µA to 111.0 µA at the five corners. The
-       crossing table adds ss and ff at 1.32 V, 105 °C and the passive
-       crossings. Mismatch at tt (30 samples): 84.2 µA to 117.3 µA before
+       iq bench at tt, ss_hot and ff_hot, each at 1.08 V and 1.32 V and at
+       −10 °C and 105 °C (``--at``, commit 5aee701), holds 95.6 µA to
+       111.0 µA in all twelve cases, with the codes picked at 27 °C and
+       1.2 V. The crossing table adds the passive crossings. Mismatch at tt (30 samples): 84.2 µA to 117.3 µA before
        trim and 95.4 µA to 101.5 µA after.
    * - F3
      - The start-up row passes with the replica loop dead.
