@@ -6,7 +6,6 @@ PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-SPICEINIT:= $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK_ROOT PDK
@@ -58,9 +57,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/gds_la
 blocks: $(LEAVES:%=block-%)
 
 $(LEAVES:%=block-%): block-%: $(NETLISTS) layout
-	@for bench in $$($(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/$*.toml', 'rb'))['bench']))"); do \
-	  signoff sim signoff/$*.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/$*.toml --corner tt \
+	  $$($(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/$*.toml', 'rb'))['bench']))")
 
 # Follower benches at tt
 # Each bench's rows are shown, and a bench whose rows are missed or not

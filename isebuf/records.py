@@ -168,12 +168,12 @@ def crossings(output):
 
 def levels(output):
     figures = {}
-    for corner in LOCKED:
-        status, text, spec = simulate("signoff/isebuf.toml", ["openloop"], [corner], ["code=8", "level=0.05,0.25,0.35"])
-        for row in values(spec):
-            where = dict(part.split("=") for part in row["where"].split()[1:])
-            key = (corner, float(where["level"]))
-            figures.setdefault(key, {})[row["row"]] = float(row["value"])
+    status, text, spec = simulate("signoff/isebuf.toml", ["openloop"], LOCKED, ["code=8", "level=0.05,0.25,0.35"])
+    for row in values(spec):
+        corner, *settings = row["where"].split()
+        where = dict(part.split("=") for part in settings)
+        key = (corner, float(where["level"]))
+        figures.setdefault(key, {})[row["row"]] = float(row["value"])
     rows = []
     for (corner, level), figure in sorted(figures.items(), key=lambda item: (LOCKED.index(item[0][0]), item[0][1])):
         rows.append([corner, f"{level:.2f}", f"{figure['dc_gain']:.1f}",
