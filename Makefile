@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEAVES   := $(patsubst signoff/%.toml,%,$(wildcard signoff/isebuf_*.toml))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test signoff blocks layout crossings levels mismatch diagnostics clean $(LEAVES:%=block-%)
+.PHONY: all run check test rules plots signoff blocks layout crossings levels mismatch diagnostics clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq
@@ -83,8 +83,21 @@ diagnostics: $(NETLISTS)
 	  signoff sim benches/diagnostics.toml $$bench --schematic || exit 1; \
 	done
 
+# Own rule checks
+# LU.b and the wide-metal spaces on every built layout, by isebuf/rules.py.
+rules: layout
+	$(PYTHON) -m isebuf.rules $(LAYOUTS)
+
+# Datasheet plots
+# From a sign-off run (PLOT_RUN) and the assembled cell's layout, into doc/.
+PLOT_RUN  ?= build/signoff/isebuf
+PLOT_CELL ?= isebuf_open
+
+plots:
+	$(PYTHON) -m isebuf.plots $(PLOT_RUN) --cell $(PLOT_CELL)
+
 # Test command
-check: test signoff
+check: test rules signoff
 	@echo "--- signoff/pending"; cat signoff/pending
 
 test:

@@ -72,6 +72,11 @@ def main():
     # held code and nominal code at the corner
     _, corner_output = sweep(header, netlist, folder, "corner", sorted({result.code, 8}))
 
+    # every code at the corner, for the datasheet
+    code_supply, code_output = sweep(header, netlist, folder, "codes", range(16))
+    rows = [f"{code},{code_supply[code]:.4f},{code_output[code]:.4f}" for code in range(16)]
+    (folder / "codes.csv").write_text("code,supply_ua,output_ua\n" + "\n".join(rows) + "\n")
+
     print(f"code = {result.code}")
     print(f"code_from_output = {ideal.code}")
     print(f"estimate_error_ua = {estimate_error:.4f}")

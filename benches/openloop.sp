@@ -34,6 +34,12 @@ let tv2 = ac1.tv
 let loop = (tv2*ti - 1)/(tv2 + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg
+
 meas ac dc_gain_db find loop_db at=10
 meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0

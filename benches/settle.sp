@@ -16,6 +16,11 @@ set num_threads=1
 save v(out) v(in) i(vddo) i(vsso)
 tran 0.1n 6u 1.5u
 
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out)
+
 * 0.1 % of the 0.2 V step
 let band = 0.2e-3
 meas tran high find v(out) at=3.99u
