@@ -1,9 +1,12 @@
 # -----------------------------------------------------------------------------
-# records.py    crossing, input-level and mismatch records
+# records.py    crossing, input-level, mismatch and agreement records
 # -----------------------------------------------------------------------------
 
 import argparse
 import csv
+import math
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -16,6 +19,13 @@ LOCKED = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 # Buffer benches at the crossings, with the codes that bound each figure
 BUFFER_BENCHES = [("openloop", ["code=0,15"]), ("settle", None), ("iq", None),
                   ("function", None), ("replica", ["code=0,15"]), ("startup", None)]
+
+
+# Model agreement with Cc moved, in copies of the project
+AGREEMENT_CORNERS = ["tt", "ff_cold"]
+AGREEMENT_CASES = [("default", None), ("Cc +10 %", 1.1), ("Cc -10 %", 0.9)]
+AGREEMENT_FIGURES = ["settle_error_pct", "rise_ns", "fall_ns", "model_rise_ns", "model_fall_ns",
+                     "loop_pm_deg", "model_pm_deg"]
 
 
 class RecordError(RuntimeError):
@@ -205,9 +215,101 @@ def mismatch(output, samples):
              + list_table(["figure", "range over the samples (sigma)"], rows, [20, 50]))
 
 
+# -----------------------------------------------------------------------------
+# Model agreement
+# -----------------------------------------------------------------------------
+
+def scaled_copy(folder, factor):
+    """A copy of the project with the area of Cc scaled, rebuilt where it changed."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build"))
+    for built in ["build/cells", "build/layout"]:
+        shutil.copytree(ROOT / built, folder / built)
+    side = round(38.0 * math.sqrt(factor), 2)
+
+    # Cc grows from its lower-left corner, so the out pin on its bottom plate
+    # moves with the right-hand edge.
+    edits = [("cells/isebuf_comp.sch", r"(name=Cc\nmodel=cap_cmim\nw=)38\.0e-6(\nl=)38\.0e-6",
+              rf"\g<1>{side:.2f}e-6\g<2>{side:.2f}e-6"),
+             ("layout/isebuf_comp.tcl", r"(sg13g2::cap_cmim Cc w )38( l )38", rf"\g<1>{side:.2f}\g<2>{side:.2f}"),
+             ("layout/isebuf_comp.tcl", r"(pin out metal5 )89\.1( 20\.6 )89\.7( 22\.6)",
+              rf"\g<1>{89.1 + side - 38:.2f}\g<2>{89.7 + side - 38:.2f}\g<3>")]
+    for name, pattern, replacement in edits:
+        path = folder / name
+        text, count = re.subn(pattern, replacement, path.read_text())
+        if count != 1:
+            raise RecordError(f"{name}: {pattern} not found exactly once")
+        path.write_text(text)
+    made = subprocess.run(["make", "build/cells/isebuf_comp.spice", "build/layout/isebuf_comp.gds"], cwd=folder,
+                          capture_output=True, text=True)
+    if made.returncode:
+        raise RecordError(f"rebuilding the comp cell in {folder} failed:\n{made.stdout[-2000:]}{made.stderr[-2000:]}")
+
+    # a plate that no longer meets its wiring shows as an LVS mismatch
+    checked = subprocess.run(["signoff", "run", "signoff/isebuf_comp.toml", "--only", "drc,lvs"], cwd=folder,
+                             capture_output=True, text=True)
+    passed = {line.split()[1] for line in checked.stdout.splitlines() if line.startswith("PASS ")}
+    if not {"drc", "lvs"} <= passed:
+        raise RecordError(f"the comp cell in {folder} fails DRC or LVS:\n{checked.stdout[-2000:]}")
+
+
+def model_figures(project, out):
+    """The model bench's printed figures at each agreement corner."""
+    command = ["signoff", "sim", "signoff/isebuf.toml", "model", "--corner", ",".join(AGREEMENT_CORNERS),
+               "-j", "2", "--out", out]
+    result = subprocess.run(command, cwd=project, capture_output=True, text=True)
+    if "Not a sign-off" not in result.stdout:
+        raise RecordError(f"{' '.join(command)} in {project} did not finish:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    figures = {}
+    for corner in AGREEMENT_CORNERS:
+        log = Path(project, out, "spec", "model", corner, "command.log")
+        if not log.exists():
+            raise RecordError(f"{log} is missing")
+        text = log.read_text()
+        for name in AGREEMENT_FIGURES:
+            found = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if not found:
+                raise RecordError(f"{log} prints no {name}")
+            figures[corner, name] = float(found[1])
+    return figures
+
+
+def agreement(output):
+    rows = []
+    misses = 0
+    for case, factor in AGREEMENT_CASES:
+        if factor is None:
+            project, out = ROOT, "build/agreement/default"
+        else:
+            project = ROOT / "build/agreement" / f"cc_{round(100 * factor)}"
+            scaled_copy(project, factor)
+            out = "build/signoff/agreement"
+        figures = model_figures(project, out)
+        for corner in AGREEMENT_CORNERS:
+            pick = lambda name: figures[corner, name]
+            misses += pick("settle_error_pct") > 10
+            rows.append([case, corner, f"{pick('rise_ns'):.1f} / {pick('fall_ns'):.1f}",
+                         f"{pick('model_rise_ns'):.1f} / {pick('model_fall_ns'):.1f}",
+                         f"{pick('settle_error_pct'):.2f}", f"{pick('loop_pm_deg'):.1f}",
+                         f"{pick('model_pm_deg'):.1f}"])
+    document(output, "isebuf model agreement with Cc moved", "model settling with Cc at +/-10 %",
+             "The model bench at tt and ff_cold with the default Cc of 38 um by 38 um\n"
+             "and with its area scaled by 1.1 and 0.9 (both sides by the square root)\n"
+             "in the schematic and the layout of copies under build/agreement/, where\n"
+             "the out pin moves with the plate's edge. Each copy rebuilds the comp\n"
+             "cell, and signoff simulates the extracted leaves.\n"
+             "The agreement is the worse edge of the model's 0.1 % settling time\n"
+             "against the transistors', and the specification's limit is 10 %.\n"
+             f"Cases over the limit: {misses}.\n\n"
+             + list_table(["case", "corner", "transistors rise / fall (ns)", "model rise / fall (ns)",
+                           "agreement (%)", "loop margin (deg)", "model margin (deg)"], rows,
+                          [10, 8, 16, 16, 10, 10, 10]))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="crossing, input-level and mismatch records")
-    parser.add_argument("record", choices=["crossings", "levels", "mismatch"])
+    parser = argparse.ArgumentParser(description="crossing, input-level, mismatch and model agreement records")
+    parser.add_argument("record", choices=["crossings", "levels", "mismatch", "agreement"])
     parser.add_argument("--samples", type=int, default=30)
     arguments = parser.parse_args()
     output = ROOT / "doc" / f"{arguments.record}.rst"
@@ -216,9 +318,11 @@ def main():
             crossings(output)
         elif arguments.record == "levels":
             levels(output)
+        elif arguments.record == "agreement":
+            agreement(output)
         else:
             mismatch(output, arguments.samples)
-    except (RecordError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (RecordError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError, shutil.Error) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)
 
