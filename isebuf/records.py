@@ -241,17 +241,19 @@ def scaled_copy(folder, factor):
         if count != 1:
             raise RecordError(f"{name}: {pattern} not found exactly once")
         path.write_text(text)
-    made = subprocess.run(["make", "build/cells/isebuf_comp.spice", "build/layout/isebuf_comp.gds"], cwd=folder,
+    made = subprocess.run(["make", "build/cells/isebuf_open.spice", "build/layout/isebuf_open.gds"], cwd=folder,
                           capture_output=True, text=True)
     if made.returncode:
-        raise RecordError(f"rebuilding the comp cell in {folder} failed:\n{made.stdout[-2000:]}{made.stderr[-2000:]}")
+        raise RecordError(f"rebuilding the comp cell and the assembly in {folder} failed:\n"
+                          f"{made.stdout[-2000:]}{made.stderr[-2000:]}")
 
     # a plate that no longer meets its wiring shows as an LVS mismatch
-    checked = subprocess.run(["signoff", "run", "signoff/isebuf_comp.toml", "--only", "drc,lvs"], cwd=folder,
-                             capture_output=True, text=True)
-    passed = {line.split()[1] for line in checked.stdout.splitlines() if line.startswith("PASS ")}
-    if not {"drc", "lvs"} <= passed:
-        raise RecordError(f"the comp cell in {folder} fails DRC or LVS:\n{checked.stdout[-2000:]}")
+    for config in ["signoff/isebuf_comp.toml", "signoff/isebuf_open.toml"]:
+        checked = subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], cwd=folder,
+                                 capture_output=True, text=True)
+        passed = {line.split()[1] for line in checked.stdout.splitlines() if line.startswith("PASS ")}
+        if not {"drc", "lvs"} <= passed:
+            raise RecordError(f"{config} in {folder} fails DRC or LVS:\n{checked.stdout[-2000:]}")
 
 
 def model_figures(project, out):
@@ -298,7 +300,8 @@ def agreement(output):
              "and with its area scaled by 1.1 and 0.9 (both sides by the square root)\n"
              "in the schematic and the layout of copies under build/agreement/, where\n"
              "the out pin moves with the plate's edge. Each copy rebuilds the comp\n"
-             "cell, and signoff simulates the extracted leaves.\n"
+             "cell and the assembly, which must pass DRC and LVS, and signoff\n"
+             "simulates the assembled extraction.\n"
              "The agreement is the worse edge of the model's 0.1 % settling time\n"
              "against the transistors', and the specification's limit is 10 %.\n"
              f"Cases over the limit: {misses}.\n\n"
