@@ -190,7 +190,7 @@ def levels(output):
                      f"{figure['unity_gain_frequency']:.1f}", f"{figure['phase_margin']:.1f}"])
     document(output, "isebuf loop gain against input level", "gain, bandwidth and margin by input",
              "The openloop bench at code 8 and every locked corner, with the input at\n"
-             "0.05 V, 0.25 V and 0.35 V, on the schematic unless a leaf is drawn.\n\n"
+             "0.05 V, 0.25 V and 0.35 V, on the assembled extraction.\n\n"
              + list_table(["corner", "input (V)", "DC gain (dB)", "UGF (MHz)", "margin (deg)"], rows,
                           [12, 10, 12, 12, 12]))
 
