@@ -33,11 +33,12 @@ vtail tail  0      {vtail}
 set num_threads=1
 
 op
-let icopy_ua = 1e6 * i(vtail)
+let icopy_ua   = 1e6 * i(vtail)
+let rb_drop_mv = 1e3 * (v(ibias) - v(nbias))
 
 * Figures
 echo
 echo Figures
-print icopy_ua
+print icopy_ua rb_drop_mv
 .endc
 .end

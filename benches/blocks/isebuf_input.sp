@@ -14,10 +14,12 @@ isebuf_input block bench
 * -----------------------------------------------------------------------------
 * Supply and bias
 * -----------------------------------------------------------------------------
-* pbias comes from a 20u/2u pMOS diode, as in the bias cell.
+* pbias comes from a 20u/2u pMOS diode, as in the bias cell. The diode has
+* a supply of its own, so that vdd carries the tail current alone.
 vdd   vdd    0      {vdd}
+vdb   vdb    0      {vdd}
 vss   vss    0      0
-xmb3  pbias  pbias  vdd   vdd   sg13_lv_pmos w=20u l=2u ng=1 m=1
+xmb3  pbias  pbias  vdb   vdb   sg13_lv_pmos w=20u l=2u ng=1 m=1
 ipb   pbias  0      {ibias}
 
 * -----------------------------------------------------------------------------
@@ -66,6 +68,10 @@ while k < last
 end
 alter vdiff dc = $&offset
 
+* Tail current at the balance point
+op
+let tail_ua = -1e6 * i(vdd)
+
 * Gain from inn at the balance point
 * y follows inn in phase. The sign is kept, so that crossed inputs print a
 * negative figure.
@@ -73,10 +79,11 @@ ac lin 1 10 10
 let gain    = real(v(y))
 let size    = abs(gain) + 1e-9
 let gain_db = 20*log10(size) * gain/size
+let tail_ua = op1.tail_ua
 
 * Figures
 echo
 echo Figures
-print gain_db
+print gain_db tail_ua
 .endc
 .end
