@@ -18,17 +18,21 @@ taken into the design and the run that covers it.
 
 The runs are named as follows.
 
-* The sign-off run is ``signoff run signoff/isebuf.toml`` at commit 5688259.
-  Every leaf cell is simulated from its extraction, with the estimated
-  wiring between cells of ``netlist/isebuf.spice``, at the five locked
-  corners.
+* The sign-off run is ``signoff run signoff/isebuf.toml`` at commit c3b1f8f
+  (SIGNOFF PASS). The whole amplifier is simulated from the extraction of
+  the assembled layout ``isebuf_open`` at the five locked corners.
+* The leaf run is the earlier sign-off run at commit 5688259, in which each
+  leaf was simulated from its own extraction with estimated wiring between
+  the cells.
 * Bench runs are ``signoff sim signoff/isebuf.toml BENCH`` at commit
-  efe587f, on the same circuit and netlists.
+  efe587f, on the circuit of the leaf run.
 * Diagnostic runs are ``make diagnostics`` (``signoff sim`` of
   ``benches/diagnostics.toml`` with ``--schematic``) at commit efe587f.
-* The crossing, input-level and mismatch tables are ``doc/crossings.rst``,
-  ``doc/levels.rst`` and ``doc/mismatch.rst``, written by ``make crossings``,
-  ``make levels`` and ``make mismatch``.
+* The crossing, input-level, mismatch and model agreement tables are
+  ``doc/crossings.rst``, ``doc/levels.rst``, ``doc/mismatch.rst`` and
+  ``doc/agreement.rst``, written by ``make crossings``, ``make levels``,
+  ``make mismatch`` and ``make agreement``. The crossing table was taken on
+  the leaf run's circuit, and the other three on the assembled extraction.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +51,10 @@ The runs are named as follows.
        current injection combined).
      - Done. The replica bench prints both readings. Bench run at ff_cold:
        code 0 reads 64.2° by voltage alone and 60.4° combined, code 15
-       reads 79.9° and 72.3°. The sign-off run's worst margin is 60.4°
-       (ff_cold, code 0). In the replica_step diagnostic (a 2 % ibias
+       reads 79.9° and 72.3°. The sign-off run's worst margin is 60.6°
+       (ff_cold, code 0), and the analog configuration of isebuf_open
+       breaks the loop at bforce and bsense of the drawn cell (61.7° at
+       ff_cold, code 8). In the replica_step diagnostic (a 2 % ibias
        step) ngate overshoots 11.1 % at ff_cold, 5.0 % at tt and under
        1 % at ss, which ranks the corners in the same order. The step
        enters through I1, I2 and the DA tail at once, so this check is
@@ -61,7 +67,8 @@ The runs are named as follows.
        source, cascoded bias mirrors, one constant (75.0 µA) subtracted.
      - Done. The iq bench prints the estimate error, and the stretch row
        trim_estimate_error holds it to ±3 µA at every corner. Sign-off
-       run: 0.03 µA at tt, −1.68 µA at ss, +2.10 µA at ff. Bench run: the
+       run: 0.03 µA at tt, −1.68 µA at ss, +2.10 µA at ff. With 30
+       mismatch samples at tt the error spans −2.25 µA to +2.62 µA. Bench run: the
        routine picks codes 8, 12 and 5 at tt, ss and ff, and the code
        chosen from I(vddo) in the same sweep is 8, 11 and 6, one step
        apart at ss and ff.
@@ -72,8 +79,10 @@ The runs are named as follows.
      - σ ≤ 1.9 mV and mean ≤ 1 mV targets; matched mirror drains (a
        self-biased cascode mirror); converter cascode holding its V_DS near
        the sinks'.
-     - Done for 30 samples. Sign-off run: mean ± 3σ from −4.54 mV to
-       3.84 mV (mean −0.35 mV, σ 1.40 mV). The balance diagnostic without
+     - Done for 30 samples. Sign-off run (extracted): mean ± 3σ from
+       −3.15 mV to 3.30 mV (mean 0.08 mV, σ 1.07 mV). On the schematic,
+       as the specification takes it: −4.27 mV to 3.68 mV (``signoff sim
+       ... offset --schematic --samples 30`` at commit c3b1f8f). The balance diagnostic without
        mismatch gives out − inp of −0.14, 0.09, −0.39, 1.49 and −0.12 mV at
        tt, ss_hot, ss_cold, ff_hot and ff_cold, mirror drains 3.7 mV to
        13.9 mV apart (Y sits 85 mV to 112 mV above the diode-side gate,
@@ -88,11 +97,10 @@ The runs are named as follows.
      - serious
      - gm1/(2π·Cc) near 25 MHz at tt; ff_cold code 0 treated as the margin
        corner and ss_hot code 0 as the bandwidth corner.
-     - Done on the extracted leaves. Sign-off run, codes 0, 8, 15:
-       ss_hot 17.96, 18.15, 18.29 MHz with 79.4°, 80.6°, 81.5°; ff_cold
-       28.36, 29.58, 30.40 MHz with 69.7°, 73.8°, 76.7°; ff_hot 21.56,
-       22.17, 22.61 MHz with 69.1°, 72.2°, 74.7°. The wiring between
-       cells is still estimated.
+     - Done on the assembled extraction. Sign-off run over the 16 codes:
+       ss_hot 17.97 MHz to 18.29 MHz with 79.5° or more, ff_cold
+       28.38 MHz to 30.41 MHz with 69.9° or more, ff_hot 21.57 MHz to
+       22.62 MHz with 69.2° or more.
    * - S5
      - Passives at the opposite corner to the transistors cost about 8° of
        margin.
@@ -107,8 +115,15 @@ The runs are named as follows.
      - The model's settling agreement is fragile when the loop rings.
      - serious
      - 70° at code 8 at every corner; model poles fitted per corner.
-     - To come with the model (pending rows). Sign-off run: the code 8
-       margin is 72.2° or more at every locked corner.
+     - Done. The model bench fits the model at every corner from the
+       assembled extraction. Sign-off run: agreement 2.5 % to 3.8 %, code
+       8 margin 72.3° or more. Outside CI (``make agreement``) Cc was moved
+       by ±10 % in copies: 3.2 % to 4.5 % at tt and ff_cold, except Cc
+       −10 % at ff_cold, which misses with 13.3 %, because the step's slow
+       low-level tail is beyond two poles and a zero. It is kept as a
+       listed miss in ``doc/agreement.rst``. The planted fault
+       comp_zero_resistor_shorted moves the model's margin to 46.5° to
+       53.2° and fails the row model_phase_margin at every corner.
    * - M1
      - Minimum-length trim switches are off at ss, −10 °C, 1.08 V.
      - minor
@@ -157,11 +172,18 @@ The runs are named as follows.
      - An assembled isebuf layout with bforce and bsense as separate pins,
        joined outside, and an analog configuration applying the extracted
        rows and the replica row to it.
-     - Partly done. Every leaf is drawn and simulated from its extraction
-       in the sign-off run, and each passes DRC, LVS and one row in its own
-       analog configuration. The wiring between cells is still estimated,
-       and the assembly is listed in ``signoff/pending`` (isebuf_layout,
-       isebuf_extracted).
+     - Done. ``layout/isebuf_open.tcl`` places the six drawn leaves with
+       bforce and bsense as separate pins, and ``signoff/isebuf_open.toml``
+       passes DRC, LVS and its replica margin row on it. Every locked row
+       runs on its extraction in the sign-off run, and the estimated
+       wiring is gone. The top-level wiring extracts at or below the old
+       estimates (out about 8 fF against 20 fF, y 9 fF against 16 fF), so
+       the worst figure of every frequency and time row moves by no more
+       than 0.2 MHz, 0.2° or 0.2 ns from the leaf run. The offset samples
+       moved more (−4.54 mV to 3.84 mV before, −3.15 mV to 3.30 mV now),
+       which points to other mismatch draws for the renamed devices of the
+       flat extraction rather than to the wiring. That was not checked
+       further.
    * - F1
      - The open-loop gain is 49.7 dB at ff, 1.32 V, 105 °C, code 0, because
        Y at 0.24 V leaves the mirror and the Ir sinks in triode.
@@ -171,8 +193,8 @@ The runs are named as follows.
        locked corner ff_hot and the gain at every code cover it.
      - Done. Sign-off run: 57.30 dB at ff_hot, code 0, and at least
        59.95 dB at every other corner and code. The margin at ff_cold,
-       code 0 is 69.7° and the unity-gain frequency at ss_hot, code 0 is
-       17.96 MHz.
+       code 0 is 69.9° and the unity-gain frequency at ss_hot, code 0 is
+       17.97 MHz.
    * - F2
      - The held quiescent current reaches 115.2 µA at ss, 1.32 V, 105 °C,
        because M1 and M2 do not copy the output devices and the bias
@@ -180,12 +202,16 @@ The runs are named as follows.
      - serious
      - M1 and M2 as an eleventh finger of Moutp and Moutn; cascoded bias
        mirror and I1 sink; a 1/8 unit in R' to centre the trim.
-     - Done. Sign-off run: 95.6 µA to 111.0 µA at the five corners. The
+     - Done. Sign-off run: 95.6 µA to 111.0 µA at the five corners. At tt
+       with code 8 held, 98.9 µA at −10 °C and 105.5 µA at 105 °C
+       (``--at temp``, commit c3b1f8f). The twelve cases below were run
+       on the leaf run's circuit. The
        iq bench at tt, ss_hot and ff_hot, each at 1.08 V and 1.32 V and at
        −10 °C and 105 °C (``--at``, commit 5aee701), holds 95.6 µA to
        111.0 µA in all twelve cases, with the codes picked at 27 °C and
-       1.2 V. The crossing table adds the passive crossings. Mismatch at tt (30 samples): 84.2 µA to 117.3 µA before
-       trim and 95.4 µA to 101.5 µA after.
+       1.2 V. The crossing table adds the passive crossings. Mismatch at tt
+       (30 samples, assembled extraction): 92.2 µA to 114.9 µA before
+       trim and 97.6 µA to 102.6 µA after.
    * - F3
      - The start-up row passes with the replica loop dead.
      - serious
@@ -194,7 +220,8 @@ The runs are named as follows.
        wrong state as a 1 ms start-up.
      - Done. The planted fault replica_inputs_swapped (the DA inputs
        swapped in the replica schematic and layout alike) fails the
-       startup row at every corner in the sign-off run. ngate tied to
+       startup row at every corner in the sign-off run, with the replica
+       cell rebuilt inside the assembly. ngate tied to
        vss, tried on a copy of the replica netlist, fails it too.
    * - F4
      - Gain and bandwidth fall at the low end of the input range.
@@ -279,16 +306,24 @@ The held current at ss and ff with 1.32 V and 105 °C is 110.94 µA and
 110.96 µA. The untrimmed current at code 8 (a stretch row) reaches
 117.6 µA at ff_hot, the only row missed in the table.
 
-3. Open points from the layout work
------------------------------------
+3. Open points
+--------------
 
-The points below were found while drawing the leaves and are not mended.
+The points below were found while drawing and assembling the cells. The
+first two are mended, and the others are not.
 
-* The input cell's own row (first-stage gain) moves by only 0.4 dB to
+* The input cell's own row (first-stage gain) moved by only 0.4 dB to
   0.8 dB with one tail unit left out, and the bias cell's row (pbias copy)
-  stays inside its limits with Rb shorted. Both slips were tried on copies
-  of the schematic netlists at the cells' three corners. LVS catches them
-  in a drawn cell, and ``signoff/pending`` lists both.
+  stayed inside its limits with Rb shorted. Each cell now has a second row,
+  the tail current (36 µA to 44 µA) and the drop across Rb (140 mV to
+  260 mV). On copies of the schematic netlists at the cells' three corners
+  the missing tail unit gives 29.8 µA to 30.4 µA and the shorted Rb 0 mV,
+  so both rows miss, while the intact cells give 39.6 µA to 40.4 µA and
+  178 mV to 217 mV.
+* The leaf .mag files that Magic saves come back on a 10 nm grid, so the
+  battery's 0.13 µm trim inverters extracted at 0.12 µm when the assembly
+  read them with getcell. ``layout/isebuf_open.tcl`` reads each leaf's
+  finished GDS instead.
 * The battery cell leaves about 1,500 µm² unused above the trim inverters,
   an estimate from its floor plan. The trim inverters' nMOS have no guard
   ring, because the kit generator's gate pad at 0.5 µm/0.13 µm fails M2.b
@@ -296,6 +331,13 @@ The points below were found while drawing the leaves and are not mended.
   13 µm of them.
 * The battery's block bench copies the output devices' sizes for its load,
   so it must follow any change to the output cell.
-* Extraction puts 17.6 fF on bforce and 25 fF to 30 fF on ngate and pgate,
-  against estimates of 2 fF to 8 fF. The replica margin at ff_cold, code 0
-  is 60.4° in the sign-off run.
+* Extraction puts 17.6 fF on bforce and 25 fF to 30 fF on ngate and pgate
+  inside the leaves, against estimates of 2 fF to 8 fF. The replica margin
+  at ff_cold, code 0 is 60.6° in the sign-off run, the lowest margin of the
+  design.
+* The model's agreement misses with Cc 10 % smaller at ff_cold (13.3 %,
+  ``doc/agreement.rst``), outside the locked corners and the drawn Cc.
+* Three stretch rows are missed in the sign-off run and gate nothing: the
+  untrimmed current at code 8 (117.6 µA at ff_hot), PSRR at 1 MHz (29.1 dB
+  at ff_hot, below 30 dB at tt and ss_hot too) and the model's THD
+  (−59.0 dB at ss_cold).

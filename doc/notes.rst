@@ -118,3 +118,33 @@ from 9.97 µA to 8.37 µA in the bias cell's own bench, because the model's
 narrow-width threshold shift differs between 5 µm and 20 µm fingers while
 the tail and MI2 stay at 20 µm. Every device now keeps its schematic finger
 width in the layout, so Mt1 to Mt4 and Mb3 are single 20 µm fingers.
+
+12. Trim inverters at 0.12 µm in the assembly
+---------------------------------------------
+
+The first assembly placed the leaves with getcell from the .mag files that
+Magic saved beside each leaf's GDS. Those device cells come back on a 10 nm
+grid, so the battery's 0.13 µm trim inverters extracted at 0.12 µm and LVS
+failed. Leaves that share a generated device cell also had it renamed, and
+writeall left the bias and replica .mag files pointing at missing names.
+The assembly script now reads each leaf's finished GDS, which keeps the
+5 nm geometry and the rppd marker layers.
+
+13. Model settling 20 % fast
+----------------------------
+
+A fit of A0, two poles and a zero to the loop gain in frequency alone
+matched the phase margin at tt, but its step settled about 20 % sooner than
+the transistors, because the loop's excess phase comes from more than one
+pole. The fit now also matches the follower's step error computed from the
+same loop-gain samples, and the agreement is 2.5 % to 3.8 % at the locked
+corners.
+
+14. A smaller Cc losing its output pin
+--------------------------------------
+
+The agreement record's first copy with Cc 10 % smaller left the out pin in
+place while the plate shrank from its lower-left corner, so out was open and
+the trim sweep ran for over 8 minutes before it was stopped. The record now
+moves the pin with the plate's edge and refuses a copy whose comp cell or
+assembly fails DRC or LVS.

@@ -39,40 +39,49 @@ cascoded NMOS mirrors, whose cascode gates also hold the I1 sink.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/isebuf.toml` at commit
-5688259. Every leaf cell is drawn and simulated from its extraction, while
-the wiring between cells is still the estimate in `netlist/isebuf.spice`,
-because the assembled layout does not exist yet. The run covers the five
-locked corners: tt; ss at 1.08 V and 105 °C or −10 °C with wcs passives; ff
-at 1.32 V and 105 °C or −10 °C with bcs passives. The worst corner is named
-beside each figure.
+Every binding row of the specification is met on the extracted layout of the
+whole amplifier at the five locked corners, and `signoff run
+signoff/isebuf.toml` at commit c3b1f8f ends SIGNOFF PASS. Three stretch rows
+are missed and gate nothing: the untrimmed current at code 8 at ff_hot, PSRR
+at 1 MHz at three corners, and the model's THD at ss_cold. `signoff/pending`,
+which CI prints, is empty. The datasheet (`doc/datasheet.rst`) gives every
+figure per corner, schematic and extracted side by side.
+
+The figures below are from that run, which simulates the extraction of the
+assembled cell `isebuf_open`. The corners are tt; ss at 1.08 V and 105 °C or
+−10 °C with wcs passives; ff at 1.32 V and 105 °C or −10 °C with bcs
+passives. The worst corner is named beside each figure.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| open-loop DC gain, every code | ≥ 55 dB | 57.3 dB | ff_hot, code 0 | met, extracted leaves |
-| unity-gain frequency, every code | ≥ 15 MHz | 17.96 MHz | ss_hot, code 0 | met, extracted leaves |
-| phase margin, every code | ≥ 55° | 69.1° | ff_hot, code 0 | met, extracted leaves |
-| trimmed output quiescent current | 85 to 115 µA | 95.6 µA to 111.0 µA | ss_cold, ff_hot | met, extracted leaves |
-| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 117.6 µA | ff_hot | missed, extracted leaves |
-| input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.54 mV | tt | met, extracted leaves |
-| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.1 ns | ss_hot | met, extracted leaves |
-| lowest output-device current in the step | ≥ 10 µA | 40.3 µA | ss_cold | met, extracted leaves |
-| total supply current, highest code | ≤ 400 µA | 188.7 µA | tt | met, extracted leaves |
-| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 3.25 mV | ff_hot | met, extracted leaves |
-| replica loop phase margin, every code | ≥ 55° | 60.4° | ff_cold, code 0 | met, extracted leaves |
-| start-up after a 1 µs supply ramp | ≤ 10 µs | 4.53 µs | ss_cold | met, extracted leaves |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted leaves |
-| trim estimate error (budget, stretch row) | within ±3 µA | +2.10 µA | ff_hot | met, extracted leaves |
-| model settling agreement | ≤ 10 % | | | not built |
-| THD from the model (stretch) | ≤ −60 dB | | | not built |
+| open-loop DC gain, every code | ≥ 55 dB | 57.3 dB | ff_hot, code 0 | met, extracted |
+| unity-gain frequency, every code | ≥ 15 MHz | 17.97 MHz | ss_hot, code 0 | met, extracted |
+| phase margin, every code | ≥ 55° | 69.2° | ff_hot, code 0 | met, extracted |
+| trimmed output quiescent current | 85 to 115 µA | 95.6 µA to 111.0 µA | ss_cold, ff_hot | met, extracted |
+| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 117.6 µA | ff_hot | missed, extracted |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.27 mV | tt | met, schematic (`--schematic`, same commit) |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | +3.30 mV | tt | met, extracted |
+| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.2 ns | ss_hot | met, extracted |
+| lowest output-device current in the step | ≥ 10 µA | 40.4 µA | ss_cold | met, extracted |
+| total supply current, highest code | ≤ 400 µA | 188.7 µA | tt | met, extracted |
+| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 3.25 mV | ff_hot | met, extracted |
+| replica loop phase margin, every code | ≥ 55° | 60.6° | ff_cold, code 0 | met, extracted |
+| start-up after a 1 µs supply ramp | ≤ 10 µs | 4.55 µs | ss_cold | met, extracted |
+| model settling agreement | ≤ 10 % | 3.8 % | ff_cold | met, model against extracted |
+| model phase margin (project row) | ≥ 55° | 71.6° | ff_hot | met, model |
+| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted |
+| THD from the model (stretch) | ≤ −60 dB | −59.0 dB | ss_cold | missed, model |
+| trim estimate error (budget, stretch row) | within ±3 µA | +2.10 µA | ff_hot | met, extracted |
 
-The specification takes the offset from the schematic; here it is taken with
-the leaves extracted, as signoff simulates every drawn leaf. Every row still
-to be met or built is listed in `signoff/pending`, which CI prints. The
-planted fault `replica_inputs_swapped` fails the start-up row at every corner
-in the same run. The crossing corners, the loop gain against input level and
-the trim spread with mismatch are in `doc/crossings.rst`, `doc/levels.rst`
-and `doc/mismatch.rst`.
+Three planted faults are caught. In the same run `replica_inputs_swapped`
+fails the start-up row and `comp_zero_resistor_shorted` (Rz shorted in
+schematic and layout) fails the model's phase margin row at every corner,
+and `battery_link_missing` fails LVS in the battery's configuration. The
+crossing corners, the loop gain against input level, the trim spread with
+mismatch and the model agreement with Cc moved are in `doc/crossings.rst`,
+`doc/levels.rst`, `doc/mismatch.rst` and `doc/agreement.rst`. The design
+review and its cover are in `doc/design_review.rst`, and the design failures
+met on the way in `doc/notes.rst`.
 
 ## 3. Trim
 
@@ -82,15 +91,16 @@ estimate is nearest 100 µA. The constant is the supply current of every
 branch but the output pair (the current drawn from vdd, not vddo) at tt,
 27 °C, 1.2 V and code 8. With it the iq bench reads an estimate error of
 0.03 µA at tt, −1.68 µA at ss and +2.10 µA at ff, and picks codes 8, 12 and
-5 (`signoff sim signoff/isebuf.toml iq` at commit efe587f). The quiescent
+5 (sign-off run at commit c3b1f8f). The quiescent
 current rises with the code, and the routine refuses a curve that does not.
 The 10 µA bias current comes from the tester's own source into ibias and is
 not part of the supply current.
 
 ## 4. Pins
 
-The top cell `isebuf` is defined in `netlist/isebuf.spice` above the six leaf
-cells in `cells/`.
+The top cell `isebuf` is defined in `netlist/isebuf.spice` above
+`isebuf_open` (`netlist/isebuf_open.spice`), which holds the six leaf cells of
+`cells/`.
 
 | pin | use |
 |---|---|
@@ -102,7 +112,7 @@ cells in `cells/`.
 | trim0 to trim3 | static trim code, trim0 the least significant bit, 0 or vdd |
 
 `isebuf_open` has the same pins plus bforce and bsense, the two sides of the
-replica node B, for the replica loop bench.
+replica node B, for the replica loop bench. `isebuf` joins them.
 
 ## 5. Layout
 
@@ -111,22 +121,35 @@ builds them into `build/layout/` (layout/gds_layers.py adds the rppd marker
 layers that Magic leaves out). Every leaf has a configuration of kind analog
 in `signoff/`, which checks DRC with the kit's KLayout deck, LVS and one row
 from its block bench on the extraction. The leaves are listed below with
-their area as `signoff run` reports it at commit 5688259.
+their area as `signoff run` reports it.
 
 | cell | area (µm²) | own row |
 |---|---|---|
-| isebuf_input | 2607 | first-stage gain |
-| isebuf_bias | 2321 | pbias copy of ibias |
+| isebuf_input | 2607 | first-stage gain, tail current |
+| isebuf_bias | 2321 | pbias copy of ibias, drop across Rb |
 | isebuf_replica | 5318 | loop regulation error |
 | isebuf_battery | 9001 | battery ratio at code 8 |
 | isebuf_output | 361 | I(Moutp)/I(M1) |
 | isebuf_comp | 3875 | Cc and Cb seen from y |
+| isebuf_open | 30392 | replica loop phase margin at code 8 |
 
 R and R' form one common-centroid array of 23 unit strips with a dummy at
 each end, the Ir and Ir' sources and sinks are each a common-centroid row,
 and the input pair and its mirror are drawn ABBA with dummies. The planted
 fault `battery_link_missing` (one series link left out of the array script)
 fails LVS in the battery's configuration.
+
+`layout/isebuf_open.tcl` reads the six finished leaf GDS files, places them
+in a cell of 147.6 µm by 205.9 µm and wires them with straight wires and
+vias, with a vss grid on TopMetal1, a vdd strap on TopMetal2 and out, vddo
+and vsso on Metal5. Its schematic for LVS, `build/cells/isebuf_open.spice`,
+is written by the Makefile from `netlist/isebuf_open.spice` and the leaf
+netlists. `signoff/isebuf.toml` lists this cell alone, so every row is
+simulated from its extraction. `isebuf/rules.py` measures the kit's rules
+LU.b and the wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) again on
+every built layout in CI, and its tests use small layouts in
+`tests/cases/rules/`, written in KLayout's GDS2 text format by
+`make_cases.py` there.
 
 ## 6. Use
 
@@ -141,28 +164,31 @@ verdict SIGNOFF PASS is signed off.
 | ngspice | every bench |
 | signoff | sign-off of the benches, DRC and LVS against the locked limits |
 | Python with the klayout module (`$PYTHON_EXE`) | rppd marker layers in the GDS |
-| Python 3 with pytest | trim routine, iq bench, records, tests (CI also installs numpy, scipy and matplotlib for the model to come) |
+| Python 3 with pytest, numpy, scipy, matplotlib and klayout | trim routine, model, iq and model benches, rule script, records, plots, tests |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, symbols and device generators |
 
 The two main commands are:
 
 ```
 make run      # follower benches at tt, one line a row
-make check    # pytest, then signoff run on every configuration in signoff/
+make check    # pytest, the rule script, then signoff run on every configuration in signoff/
 ```
 
 The battery and replica schematics are typed out by `cells/gen_battery.py`
 and `cells/gen_replica.py` (run them after editing), and the other four are
 drawn by hand. `make` alone netlists the cells into `build/cells`. The other
-targets are listed below; the last four run outside CI.
+targets are listed below; the last six run outside CI.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws every leaf into `build/layout` |
+| `make layout` | draws every leaf and the assembly into `build/layout` |
+| `make rules` | the rule script on every built layout (part of `make check`) |
 | `make blocks` | each leaf's own bench at tt, on its extraction |
 | `make crossings` | buffer and block benches at the crossing corners, into `doc/crossings.rst` |
 | `make levels` | loop gain at 0.05 V, 0.25 V and 0.35 V input, into `doc/levels.rst` |
 | `make mismatch` | the iq bench with 30 mismatch samples at tt, into `doc/mismatch.rst` |
+| `make agreement` | the model bench with Cc moved by ±10 % in copies, into `doc/agreement.rst` |
+| `make plots` | the datasheet's plots from a sign-off run, into `doc/` |
 | `make diagnostics` | the review's device-level benches on the schematic |
 
 `.ci/run` installs the Python packages, builds from source and runs
@@ -175,8 +201,17 @@ exceeded the supply, so its V_AB was negative and X and Y were cross-connected
 to the output gates. With sg13_lv devices at L ≥ 0.4 µm the sum is about
 0.8 V at tt, so V_AB is positive at every corner (126 mV at ss_cold, 639 mV at
 ff_hot, from the balance diagnostic at commit efe587f) and the connection is
-straight. The replica
-loop therefore sets Ir' = (V_XQ − V_YQ)/R'. R and R' are rppd strips of
+straight. The replica loop therefore sets Ir' = (V_XQ − V_YQ)/R'. R and R' are rppd strips of
 25 kΩ units (1 µm × 96 µm), and the reference design's input level shift is
 not needed because the pMOS pair takes 0.05 V to 0.35 V directly. Device sizes
-and their reasons are written beside each device in the schematics.
+and their reasons are written beside each device in the schematics, and the
+datasheet's section 5 sets them against the reference's.
+
+## 8. Model
+
+`isebuf/model.py` holds the follower's finite gain, offset, two poles and a
+zero, slew rates, trimmed current, input noise from `.noise` and static
+transfer curve. The command bench `benches/model.py` fits it at each corner
+from simulations of the extracted assembly, prints its 0.1 % settling time
+against the transistors' step (`settle_error_pct`) and the THD of a 10 kHz,
+0.2 Vpp output around 0.2 V (`thd_db`).
