@@ -912,8 +912,11 @@ above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2
 
 CI (``.ci/run``) installs the Python packages, builds every netlist and
 layout from source, runs the tests and the rule script, and runs ``signoff
-run`` on every configuration in ``signoff/``. Three planted faults are
-applied to copies by the sign-off and must each fail a row.
+run`` on every configuration in ``signoff/``. On a clean clone of commit 7c30bce
+with an empty HOME it took 275 s on this machine, with 164 tests passed, no
+rule broken in the 7 drawn cells and SIGNOFF PASS from all 8 configurations.
+Three planted faults are applied to copies by the sign-off and must each
+fail a row.
 
 .. list-table::
    :header-rows: 1
