@@ -10,23 +10,6 @@ load isebuf_battery
 # Helpers
 # -----------------------------------------------------------------------------
 
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    wire $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] \
-                [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    wire $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] \
-                [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc via {bottom top x y {wx 0.4} {wy 0.4}} {
-    stack $bottom $top [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] \
-                       [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}]
-}
-
 # Label corner of a device pin
 # The generators put each pin label on the centre of its contact strip.
 proc pinat {name} {
