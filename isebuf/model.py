@@ -18,6 +18,17 @@ class ModelError(ValueError):
     pass
 
 
+def paired(first, second, least, what, kind=float):
+    """Two sample arrays of one length, at least `least` long and finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=kind)
+    if first.ndim != 1 or first.shape != second.shape or len(first) < least:
+        raise ModelError(f"the {what} needs at least {least} samples, paired one to one")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ModelError(f"the {what} holds a value that is not finite")
+    return first, second
+
+
 # -----------------------------------------------------------------------------
 # Open loop
 # -----------------------------------------------------------------------------
@@ -113,12 +124,7 @@ def fit_loop(frequency, loop_gain):
     settled about 20 % faster than the transistors, because the loop's excess
     phase comes from more than one pole.
     """
-    f = np.asarray(frequency, dtype=float)
-    measured = np.asarray(loop_gain, dtype=complex)
-    if f.ndim != 1 or f.shape != measured.shape or len(f) < 8:
-        raise ModelError("the loop gain needs at least 8 samples, one per frequency")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(measured))):
-        raise ModelError("the loop gain holds a value that is not finite")
+    f, measured = paired(frequency, loop_gain, 8, "loop gain", complex)
     if np.any(np.diff(f) <= 0) or f[0] <= 0:
         raise ModelError("the loop gain frequencies must be positive and rise")
 
@@ -186,12 +192,7 @@ class Transfer:
     vout: tuple
 
     def __post_init__(self):
-        vin = np.asarray(self.vin, dtype=float)
-        vout = np.asarray(self.vout, dtype=float)
-        if vin.ndim != 1 or vin.shape != vout.shape or len(vin) < 8:
-            raise ModelError("the transfer curve needs at least 8 points of input and output")
-        if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
-            raise ModelError("the transfer curve holds a value that is not finite")
+        vin, vout = paired(self.vin, self.vout, 8, "transfer curve")
         if np.any(np.diff(vin) <= 0):
             raise ModelError("the transfer curve input must rise")
         object.__setattr__(self, "spline", CubicSpline(vin, vout))
@@ -218,12 +219,7 @@ class Noise:
     density: tuple
 
     def __post_init__(self):
-        f = np.asarray(self.frequency, dtype=float)
-        density = np.asarray(self.density, dtype=float)
-        if f.ndim != 1 or f.shape != density.shape or len(f) < 2:
-            raise ModelError("the noise needs at least 2 points of frequency and density")
-        if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
-            raise ModelError("the noise holds a value that is not finite")
+        f, density = paired(self.frequency, self.density, 2, "noise")
         if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(density <= 0):
             raise ModelError("the noise needs rising positive frequencies and positive densities")
 
