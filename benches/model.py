@@ -149,15 +149,9 @@ print rppd_density
 .end
 """
 
-TRIM = """
-vin    in    0  {vload}
-rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
-"""
-
-
-def deck(title, header, netlist, top, circuit, control):
-    return (f"isebuf model bench, {title}\n" + header + f".include {netlist}\n.include {top}\n"
+def deck(title, header, netlist, circuit, control):
+    return (f"isebuf model bench, {title}\n" + header + f".include {netlist}\n"
+            f".include {ROOT}/netlist/isebuf.spice\n"
             f".include {ROOT}/benches/fixture.spice\n" + circuit + control)
 
 
@@ -211,20 +205,20 @@ def load_iq_bench():
 # Simulations
 # -----------------------------------------------------------------------------
 
-def simulate_loop(header, netlist, top, folder):
-    text = deck("loop gain", header, netlist, top, OPEN.format(level=LEVEL), LOOP_RUN)
+def simulate_loop(header, netlist, folder):
+    text = deck("loop gain", header, netlist, OPEN.format(level=LEVEL), LOOP_RUN)
     values = spice.run(text, folder, "loop", ["loop_ugf_hz", "loop_phase_deg"])
     columns = read_columns(folder / "loop.txt", ["frequency", "loop_real", "loop_imag"])
     return columns["frequency"], columns["loop_real"] + 1j * columns["loop_imag"], values
 
 
-def simulate_follower(header, netlist, top, folder):
+def simulate_follower(header, netlist, folder):
     circuit = FOLLOWER.format(start=STEP_INPUT[0][1], pwl=pwl(STEP_INPUT))
     control = FOLLOWER_RUN.format(level=LEVEL, start=STEP_INPUT[0][1],
         sweep=" ".join(f"{value:g}" for value in SWEEP), noise_low=f"{NOISE_BAND[0]:g}", stop=f"{STOP:g}",
         rise_at=f"{RISE_AT:g}", rise_mid=f"{RISE_AT + 0.5e-9:g}", rise_end=f"{FALL_AT - 10e-9:g}",
         fall_at=f"{FALL_AT:g}", fall_mid=f"{FALL_AT + 0.5e-9:g}", fall_end=f"{LARGE_AT - 10e-9:g}")
-    text = deck("follower", header, netlist, top, circuit, control)
+    text = deck("follower", header, netlist, circuit, control)
     spice.run(text, folder, "follower", [])
     log = (folder / "follower.log").read_text()
     transfer = read_columns(folder / "transfer.txt", ["v-sweep", "v(out)"])
@@ -242,21 +236,12 @@ def rppd_noise_ratio(header, folder):
     return values["rppd_density"] / thermal
 
 
-def trimmed_current(header, netlist, top, folder):
+def trimmed_current(header, netlist, folder):
     """Output-stage current at the corner, at the code the production trim picks at 27 C."""
     iq = load_iq_bench()
-
-    def sweep(header, name, codes):
-        runs = "".join(iq.ONE_CODE.format(code=code) for code in codes)
-        text = deck("trim", header, netlist, top, TRIM, iq.SWEEP.format(runs=runs))
-        wanted = [f"{kind}_{code}" for code in codes for kind in ("supply", "output")]
-        values = spice.run(text, folder, name, wanted)
-        return ({code: 1e6 * values[f"supply_{code}"] for code in codes},
-                {code: 1e6 * values[f"output_{code}"] for code in codes})
-
-    supply, _ = sweep(spice.corner_header(header, temp=27, vdd=1.2), "trim", range(16))
+    supply, _ = iq.sweep(spice.corner_header(header, temp=27, vdd=1.2), netlist, folder, "trim", range(16))
     result = trim.choose_code(lambda code: supply[code], iq.SUBTRACT_UA)
-    _, output = sweep(header, "corner", [result.code])
+    _, output = iq.sweep(header, netlist, folder, "corner", [result.code])
     return result.code, output[result.code] * 1e-6
 
 
@@ -284,11 +269,9 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    top = ROOT / "netlist/isebuf.spice"
-
-    loop_data = simulate_loop(header, netlist, top, folder)
-    transfer, noise, step, (rise, fall) = simulate_follower(header, netlist, top, folder)
-    code, iq_a = trimmed_current(header, netlist, top, folder)
+    loop_data = simulate_loop(header, netlist, folder)
+    transfer, noise, step, (rise, fall) = simulate_follower(header, netlist, folder)
+    code, iq_a = trimmed_current(header, netlist, folder)
     resistor_noise = rppd_noise_ratio(header, folder)
     if not 0.9 < resistor_noise < 1.1:
         raise BenchError(f"the rppd makes {resistor_noise:.3f} of its thermal noise, so .noise misses resistors")
