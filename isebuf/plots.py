@@ -307,27 +307,19 @@ def offset_histogram(run, out):
 
 
 def layout_view(gds, cell, out):
-    import klayout.db as db
+    from isebuf import rules
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PlotError(f"{gds}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PlotError(f"{gds}: unreadable ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PlotError(f"{gds}: no cell {cell}")
+        layout, top = rules.load(gds)
+    except rules.RuleError as error:
+        raise PlotError(str(error)) from None
+    if top.name != cell:
+        raise PlotError(f"{gds}: no cell {cell} at the top")
 
     figure, axes = plt.subplots(figsize=(7.0, 7.0))
     drawn = 0
     for name, pair, colour in LAYERS:
-        index = layout.find_layer(*pair)
-        if index is None:
-            continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
+        region = rules.shapes(layout, top, pair)
         outlines = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
                     for polygon in region.each()]
         if outlines:
