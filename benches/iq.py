@@ -69,12 +69,9 @@ def main():
     estimate_error = result.estimate_ua - output[result.code]
     ideal = trim.choose_code(lambda code: output[code], 0.0)
 
-    # held code and nominal code at the corner
-    _, corner_output = sweep(header, netlist, folder, "corner", sorted({result.code, 8}))
-
-    # every code at the corner, for the datasheet
-    code_supply, code_output = sweep(header, netlist, folder, "codes", range(16))
-    rows = [f"{code},{code_supply[code]:.4f},{code_output[code]:.4f}" for code in range(16)]
+    # every code at the corner, which holds the chosen and the nominal code
+    code_supply, corner_output = sweep(header, netlist, folder, "codes", range(16))
+    rows = [f"{code},{code_supply[code]:.4f},{corner_output[code]:.4f}" for code in range(16)]
     (folder / "codes.csv").write_text("code,supply_ua,output_ua\n" + "\n".join(rows) + "\n")
 
     print(f"code = {result.code}")
