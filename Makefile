@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
-CELLS    := isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp
+CELLS    := isebuf_enable isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp
 LEAFNETS := $(CELLS:%=build/cells/%.spice)
 NETLISTS := $(LEAFNETS) build/cells/isebuf_open.spice
 LEAVES   := $(patsubst signoff/%.toml,%,$(wildcard signoff/isebuf_*.toml))

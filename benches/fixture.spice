@@ -1,8 +1,8 @@
 * -----------------------------------------------------------------------------
-* fixture.spice    supplies, bias, trim pins and load
+* fixture.spice    supplies, bias, enable, trim pins and load
 * -----------------------------------------------------------------------------
 
-.param code=8 ripple=0
+.param code=8 ripple=0 enable=1 enable_at=1
 .include trimcode.spice
 
 * supplies
@@ -13,6 +13,11 @@ vsso   vsso  0  0
 * bias current from its own source
 ib     0     ibias  {ibias}
 rib    ibias 0      10meg
+
+* enable through 1 kohm
+* High, or with enable=0 low until enable_at and then rising in 1 ns.
+ven    ten   0  pwl(0 {vdd*enable} {enable_at} {vdd*enable} {enable_at + 1n} {vdd})
+ren    ten   en  1k
 
 * trim code through 1 kohm
 vt0    t0    0  {vdd*(code - 2*floor(code/2))}

@@ -21,7 +21,7 @@ CIRCUIT = """
 .include {root}/benches/fixture.spice
 vin    in    0  {{vload}}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en isebuf
 """
 
 SWEEP = """

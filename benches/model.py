@@ -52,13 +52,13 @@ class BenchError(RuntimeError):
 FOLLOWER = """
 vin    in    0  dc {start} ac 1 pwl({pwl})
 rin    in    inp  1k noisy=0
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en isebuf
 """
 
 OPEN = """
 vin    in    0  {level}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp inn out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp inn out ibias trim0 trim1 trim2 trim3 en isebuf
 
 * loop break between out and inn
 vinj   brk   out  dc 0 ac 1

@@ -9,7 +9,7 @@ isebuf openloop bench
 .param level=0.25
 vin    in    0  {level}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp inn out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp inn out ibias trim0 trim1 trim2 trim3 en isebuf
 
 * loop break between out and inn
 vinj   brk   out  dc 0 ac 1

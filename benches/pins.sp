@@ -8,7 +8,7 @@ isebuf pins bench
 
 vin    in    0  pwl(0 0.15 2u 0.15 2.001u 0.35 4u 0.35 4.001u 0.15 6u 0.15)
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en isebuf
 
 .control
 set num_threads=1

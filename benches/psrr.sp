@@ -9,7 +9,7 @@ isebuf psrr bench
 
 vin    in    0  {vload}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en isebuf
 
 .control
 set num_threads=1

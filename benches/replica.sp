@@ -8,7 +8,7 @@ isebuf replica bench
 
 vin    in    0  {vload}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 bforce bsense
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en bforce bsense
 +      isebuf_open
 
 * loop break: bforce drives, bsense senses

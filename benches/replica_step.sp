@@ -12,7 +12,7 @@ ibstep 0 ibias pwl(0 0 5u 0 5.001u {step*ibias})
 
 vin    in    0  {vload}
 rin    in    inp  1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 isebuf
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en isebuf
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 
 from schematic import Sch
 s = Sch('isebuf_replica', 'replica bias loop for the battery', 'gen_replica.py')
-for i, p in enumerate('vdd vss nbias pbias ncas v1 v2 bsense ngate pgate'.split()):
+for i, p in enumerate('vdd vss nbias pbias ncas v1 v2 bsense ngate pgate on off'.split()):
     s.iopin(-600, -560 + 40 * i, p)
 
 s.text('Replica currents', -40, -560, 0.3)
@@ -31,5 +31,9 @@ s.mos('pmos', 'MPD', 1600, -400, 'pgate', 'pgate', 'vdd', 'vdd', '4u', '8u', not
 s.mos('nmos', 'MCAS', 1600, -220, 'pgate', 'dtail', 'casc', 'vss', '1u', '8u',
       note='Gate at dtail (V2 + VSG), so casc\nsits near node B over supply and\ntemperature. A gate at v1 follows vdd.')
 s.mos('nmos', 'MCONV', 1600, -60, 'casc', 'ngate', 'vss', 'vss', '2u', '8u', note='copy of the Ir\' sink unit')
+
+s.text('Safe-state clamps', 1840, -560, 0.3)
+s.mos('pmos', 'MCLP', 1900, -400, 'pgate', 'on', 'vdd', 'vdd', '1u', '0.4u', note='pgate to vdd: Ir and Ir\'\nsources off')
+s.mos('nmos', 'MCLN', 1900, -220, 'ngate', 'off', 'vss', 'vss', '1u', '0.4u', note='ngate to vss: sinks and\nconverter off')
 
 s.write()

@@ -16,7 +16,7 @@ isebuf_open block bench
 .param cload = 5e-12
 
 * -----------------------------------------------------------------------------
-* Supplies, bias and trim code
+* Supplies, bias, enable and trim code
 * -----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vddo   vddo   0      {vdd}
@@ -24,6 +24,8 @@ vsso   vsso   0      0
 ib     0      ibias  {ibias}
 rib    ibias  0      10meg
 
+ven    ten    0      {vdd}
+ren    ten    en     1k
 vt0    t0     0      {vdd*(code - 2*floor(code/2))}
 vt1    t1     0      {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2    t2     0      {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -38,7 +40,7 @@ rt3    t3     trim3  1k
 * -----------------------------------------------------------------------------
 vin    in     0      {vload}
 rin    in     inp    1k
-xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 bforce bsense
+xdut   vdd 0 vddo vsso inp out out ibias trim0 trim1 trim2 trim3 en bforce bsense
 +      isebuf_open
 rl     out    vl     {rload}
 cl     out    vl     {cload}
