@@ -12,9 +12,20 @@ load isebuf_battery
 
 # Label corner of a device pin
 # The generators put each pin label on the centre of its contact strip.
+# findlabel raises no error for a missing label and leaves the box alone, so
+# the box is parked off the layout first and a box still there is an error.
 proc pinat {name} {
+    box values -1000 -1000 -1000 -1000
     findlabel $name
-    lrange [box values] 0 1
+    set corner [lrange [box values] 0 1]
+    if {[lindex $corner 0] == -1000} {
+        error "no label $name"
+    }
+    return $corner
+}
+
+proc xpin {name} {
+    lindex [pinat $name] 0
 }
 
 # MOS with its channel centred on (x, y)
@@ -49,7 +60,7 @@ set bottom(bforce) -2.6
 set bottom(vss)    -3.4
 set ydrop          -4.2
 set ytap1          26.0
-set ybforce        14.0
+set ybt            14.0
 
 set xrow0          5.2
 set rowpitch       10.7
@@ -61,13 +72,13 @@ set track(tap3)    4.0
 set track(tap2)    5.0
 set track(tap1)    6.0
 set track(tap0)    7.0
-set track(bforce)  8.0
+set track(bt)      8.0
 
 set trunk(tap3)    61.0
 set trunk(tap2)    61.8
 set trunk(tap1)    62.6
 set trunk(tap0)    63.4
-set trunk(bforce)  64.2
+set trunk(bt)      64.2
 
 set xswitch(3)     67.0
 set xswitch(2)     70.0
@@ -86,6 +97,16 @@ set yinv(2)        16.5
 set yinv(1)        20.1
 set yinv(0)        23.7
 set yvddtop        26.2
+
+set xsafe(MCY)     59.6
+set xsafe(MSWR1)   64.6
+set xsafe(MSWT)    67.6
+set xsafe(MSWR2)   70.6
+set xsafe(MCX)     67.6
+set ytwingate      -11.8
+set yoff           -12.9
+set yon            -8.2
+set ybtjog         -5.0
 
 # -----------------------------------------------------------------------------
 # Resistor array
@@ -123,7 +144,7 @@ for {set i 0} {$i < 25} {incr i} {
 
 # Trim segments
 # RPQ hangs from the top so that tap3 is the one node that runs down to the
-# switches from the top edge. bforce and the taps nearest to it stay short.
+# switches from the top edge. bt and the taps nearest to it stay short.
 foreach i {25 26 27 28 29} segment {RPQ RT3 RT2 RT1 RT0} l {12 96 48 24 12} {
     set stripname($i) $segment
     set length($i)    $l
@@ -213,19 +234,18 @@ riser 28 bottom $bottom(r)
 riser 29 bottom $bottom(r)
 hwire metal3 $bottom(r) [xstrip 28] $trunk(tap0)
 
-# bforce
-riser 29 top $ybforce
-hwire metal3 $ybforce [xstrip 29] $trunk(bforce)
+# bt
+riser 29 top $ybt
+hwire metal3 $ybt [xstrip 29] $trunk(bt)
 
 # Trunks to the switches
-foreach net {tap3 tap2 tap1 tap0 bforce} \
-        from [list $top(r) $bottom(p) $ytap1 $bottom(r) $ybforce] \
-        to   [list $track(tap3) $track(tap2) $track(tap1) $track(tap0) $bottom(bforce)] {
+foreach net {tap3 tap2 tap1 tap0 bt} \
+        from [list $top(r) $bottom(p) $ytap1 $bottom(r) $ybt] \
+        to   [list $track(tap3) $track(tap2) $track(tap1) $track(tap0) $track(bt)] {
     via 3 4 $trunk($net) $from
     vwire metal4 $trunk($net) $from $to
     via 3 4 $trunk($net) $to
 }
-via 3 4 $trunk(bforce) $track(bforce)
 
 # -----------------------------------------------------------------------------
 # Source and sink rows
@@ -296,7 +316,7 @@ foreach name {MSNK1 MSNKP MSNK2} {
     via 2 3 $xrow($name) $yngate
 }
 
-# x, v1 and y from the array
+# x, v1 and ry from the array
 proc drop {i y} {
     global ydrop head
     vwire metal2 [xstrip $i] $head $ydrop
@@ -310,11 +330,12 @@ proc drain {name} {
 }
 
 set strip(x)  [lindex $chain(r) 0]
-set strip(y)  [lindex $chain(r) end]
+set strip(ry) [lindex $chain(r) end]
 set strip(v1) [lindex $chain(p) 0]
 set yx        [expr {$yrow(p) - 1.0}]
 set yv1       [expr {$yrow(p) + 0.6}]
 set yy        [expr {$yrow(n) - 0.5}]
+set yry       [expr {$yy + 1.2}]
 
 drop $strip(x) $yx
 hwire metal3 $yx [xstrip $strip(x)] [drain MSRC2]
@@ -325,14 +346,12 @@ drop $strip(v1) $yv1
 hwire metal3 $yv1 [xstrip $strip(v1)] [drain MSRCP]
 via 2 3 [drain MSRCP] $yv1
 
-drop $strip(y) $yy
-hwire metal3 $yy [drain MSNK1] [xstrip $strip(y)]
+drop $strip(ry) $yry
 via 2 3 [drain MSNK1] $yy
 via 2 3 [drain MSNK2] $yy
 
-# bforce from RT0 to MSNKP
+# bforce from MSNKP
 set xsink [drain MSNKP]
-hwire metal3 $bottom(bforce) $xsink $trunk(bforce)
 via 3 4 $xsink $bottom(bforce)
 vwire metal4 $xsink $bottom(bforce) [expr {$yrow(n) + 0.5}]
 via 2 4 $xsink [expr {$yrow(n) + 0.5}]
@@ -353,7 +372,7 @@ foreach n {3 2 1 0} {
 }
 
 # Segment ends to drains and sources
-foreach net {tap3 tap2 tap1 tap0 bforce} \
+foreach net {tap3 tap2 tap1 tap0 bt} \
         pins {{MSW3/D} {MSW3/S MSW2/D} {MSW2/S MSW1/D} {MSW1/S MSW0/D} {MSW0/S}} {
     set xend $trunk($net)
     foreach pin $pins {
@@ -422,6 +441,97 @@ vwire metal5 $xvdd  $yvddtop $ylink 0.4
 hwire metal5 $ylink $xlink   $xvdd  0.4
 
 # -----------------------------------------------------------------------------
+# Safe state
+# -----------------------------------------------------------------------------
+# MSWR1, MSWT and MSWR2 are one unit drawn alike, the twin between the pair on
+# their centroid. Their rings and MCY's sit on the vss rail, and MCX stands
+# over the twin.
+
+set yseries [expr {$yy + 0.6}]
+set yclamp  [expr {$yy - 0.15}]
+
+foreach name {MSWR1 MSWT MSWR2} {
+    device sg13_lv_nmos $name $xsafe($name) $yseries w 2 l 0.4 nf 1 guard 1
+}
+
+# The generator's drain and source vias on a 0.5 um channel come 0.19 um from
+# the gate pads (M2.b), so the clamps are drawn without them.
+device sg13_lv_nmos MCY $xsafe(MCY) $yclamp w 0.5 l 0.4 nf 1 guard 1 viasrc 0 viadrn 0
+device sg13_lv_pmos MCX $xsafe(MCX) $yx     w 0.5 l 0.4 nf 1 guard 1 viasrc 0 viadrn 0
+
+# Bottom gate pads stretched to the Metal2 minimum area
+foreach name {MSWR1 MSWT MSWR2 MCY MCX} {
+    lassign [pinat $name/G] xgate ygate
+    set ybottom [expr {2 * [lindex [pinat $name/D] 1] - $ygate}]
+    vwire metal2 $xgate $ybottom [expr {$ybottom - 0.3}] 0.26
+}
+
+# y and ry
+hwire metal3 $yy [drain MSNK1] [xpin MSWR2/S]
+hwire metal3 $yry [xstrip $strip(ry)] $xport
+foreach name {MSWR1 MSWR2} {
+    via 2 3 [xpin $name/S] $yy
+    via 2 3 [xpin $name/D] $yry
+}
+
+# Clamp drains out past their rings on Metal2
+# The Via1 is flat, 0.2 um high, to stay 0.21 um from the gate pads.
+proc outlet {name} {
+    lassign [pinat $name/D] xd yd
+    set xout [expr {$xd - 1.4}]
+    via  1 2 $xd $yd 0.29 0.2
+    wire metal2 $xout [expr {$yd - 0.1}] $xd [expr {$yd + 0.1}]
+    via  2 3 $xout $yd
+    return $xout
+}
+
+outlet MCY
+hwire metal3 $yx [drain MSRC2] [outlet MCX]
+
+# Clamp sources to their rings
+foreach name {MCY MCX} {
+    lassign [pinat $name/S] xs ys
+    wire metal1 [expr {$xs + 0.06}] [expr {$ys - 0.15}] [expr {$xs + 0.5}] [expr {$ys + 0.15}]
+}
+
+# MCX ring to the vdd link
+set xring [expr {$xsafe(MCX) - 1.29}]
+wire  metal1 [expr {$xring - 0.2}] [expr {$yx - 0.2}] [expr {$xring + 0.4}] [expr {$ylink + 0.2}]
+via   1 5    $xring $ylink
+
+# bt down to the twin's drain
+# Its vias sit on the channel centre, between the y and ry tracks that pass
+# over it.
+set xbt [xpin MSWT/D]
+vwire metal4 $trunk(bt) $track(bt) $ybtjog
+hwire metal4 $ybtjog $trunk(bt) $xbt
+vwire metal4 $xbt $ybtjog $yseries
+via   2 4    $xbt $yseries
+
+# bforce down to the twin's source
+set xbforce [xpin MSWT/S]
+hwire metal3 $bottom(bforce) $xsink $xbforce
+via   3 4    $xbforce $bottom(bforce)
+vwire metal4 $xbforce $bottom(bforce) $yseries
+via   2 4    $xbforce $yseries
+
+# Twin gate to the MCX ring
+set xgate [xpin MSWT/G]
+vwire metal2 $xgate [lindex [pinat MSWT/G] 1] $ytwingate 0.26
+via   1 2    $xgate $ytwingate
+wire  metal1 [expr {$xgate - 0.2}] [expr {$ytwingate - 0.2}] [expr {$xgate + 0.2}] [expr {$yx - 0.8}]
+
+# on and off
+foreach name {MSWR1 MCX MSWR2} {
+    vwire metal2 $xsafe($name) [lindex [pinat $name/G] 1] $yon 0.26
+    via   2 3    $xsafe($name) $yon
+}
+hwire metal3 $yon $xsafe(MSWR1) $xport
+vwire metal2 $xsafe(MCY) [lindex [pinat MCY/G] 1] $yoff 0.26
+via   2 3    $xsafe(MCY) $yoff
+hwire metal3 $yoff $xsafe(MCY) $xport
+
+# -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
 
@@ -432,13 +542,16 @@ proc patch {name x y} {
 pin   vdd    metal1 $rowleft [expr {$yrow(p) + 2.51}] [expr {$rowleft + 0.6}] [expr {$yrow(p) + 2.74}]
 pin   vss    metal1 $rowleft [expr {$yrow(n) - 1.74}] [expr {$rowleft + 0.6}] [expr {$yrow(n) - 1.51}]
 patch x      [expr {[xstrip $strip(x)] + 0.7}]  $yx
-patch y      [expr {[xstrip $strip(y)] - 0.7}]  $yy
+patch y      [expr {[xstrip $strip(ry)] - 0.7}] $yy
 patch v1     [expr {[xstrip $strip(v1)] + 0.7}] $yv1
 patch bforce [expr {$xsink + 0.7}]              $bottom(bforce)
 patch ngate  0.6                                $yngate
 patch pgate  0.6                                $ypgate
 foreach n {0 1 2 3} {
     patch trim$n [expr {$xport - 0.15}] [expr {$yinv($n) + 1.6}]
+}
+foreach net {ry on off} y [list $yry $yon $yoff] {
+    patch $net [expr {$xport - 0.15}] $y
 }
 
 finish isebuf_battery

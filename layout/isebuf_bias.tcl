@@ -13,7 +13,8 @@ load isebuf_bias
 # Rb runs along the bottom. Above it are the Mb and Mcb rows, each a matched
 # pair between dummies, with the Mb3 diode in its own well beside them.
 # Mb3 keeps its single 20 um finger, because the model's narrow width shift
-# moves a split finger's current by more than 10 %.
+# moves a split finger's current by more than 10 %. The Mnc clamp sits left
+# of the Mcb row, over the nbias track, and Mpc shares the Mb3 well.
 
 set centre      33.0
 set gap         0.62
@@ -41,6 +42,9 @@ set ytie2  [expr {$ymcb + [crest $nmos 5] + 0.6}]
 track ibias   [expr {$ytie2 + 0.9}]
 track pbias_b [expr {max($level(ibias) + $pitch, $ymb + [crest $pmos 20] + 0.8)}]
 set ywell  [expr {$level(pbias_b) + 0.9}]
+set ytop   [expr {$ywell + 0.8}]
+track enb     [expr {$ytop - 0.25}]
+track on      [expr {$ytop - 0.25}]
 
 # -----------------------------------------------------------------------------
 # Devices
@@ -53,6 +57,16 @@ row $nmos $xmcb $ymcb 5 1 $gap {{Dcb1 1} {Mcb1 1} {Mcb2 1} {Dcb2 1}}
 
 set xend [row $pmos $xdiode $ymb 20 2 0 {{Mb3 1}}]
 
+# Safe-state clamps
+place $nmos Mnc [expr {$xleft - 5.0}] $ymcb 1 0.4 1
+set xwell [row $pmos [expr {$xend + 3.0}] $ymb 1 0.4 0 {{Mpc 1}}]
+
+# On a 1 um finger the strip's Metal2 starts higher than on the wide units,
+# so the drops start 0.12 um up, or they stop 5 nm short of it.
+foreach name {Mnc Mpc} {
+    dict set device($name) bottom [expr {[dict get $device($name) bottom] + 0.12}]
+}
+
 # Rb is turned so that R2 is on the left
 turned_resistor Rb 1.0 $yres 76
 
@@ -61,7 +75,7 @@ turned_resistor Rb 1.0 $yres 76
 # -----------------------------------------------------------------------------
 
 set ybase [expr {$level(vdd) - 0.15}]
-tied_well $xdiode $xend $ybase $ywell 1.5 1.0
+tied_well $xdiode $xwell $ybase $ywell 1.5 1.0
 
 subtap 0.5 $ytie 78.5 [expr {$ytie + 0.3}]
 subtap [expr {$xleft - 2.5}] $ytie2 [expr {$xright + 1.5}] [expr {$ytie2 + 0.3}]
@@ -94,6 +108,24 @@ foreach {name net} {Db1 vss_d  Db2 vss_d  Dcb1 vss_c  Dcb2 vss_c} {
 rise Mb3 0 pbias_b
 drop Mb3 0 pbias_d
 drop Mb3 1 vdd
+
+# -----------------------------------------------------------------------------
+# Clamps
+# -----------------------------------------------------------------------------
+# Each gate rises to a pin on the top edge. The pin sits 1 um right of the
+# gate's Via2, because metal painted over a via would replace it.
+
+rise Mnc 0 enb
+drop Mnc 0 nbias
+drop Mnc 1 vss_c
+
+rise Mpc 0 on
+drop Mpc 0 pbias_d
+drop Mpc 1 vdd
+
+foreach {net name} {enb Mnc  on Mpc} {
+    hit $net [expr {[lindex [dict get $device($name) gates] 0] + 1.0}]
+}
 
 # -----------------------------------------------------------------------------
 # Rb heads and columns
@@ -142,5 +174,9 @@ pin pbias metal3 [expr {$x - 0.25}] [expr {$level(pbias_b) - 0.15}] \
                  [expr {$x + 0.25}] [expr {$level(pbias_b) + 0.15}]
 pin vdd metal1 [expr {$xend - 1.0}] $ywell $xend [expr {$ywell + 0.3}]
 pin vss metal1 77.0 $ytie 78.0 [expr {$ytie + 0.3}]
+foreach {net name} {enb Mnc  on Mpc} {
+    set x [expr {[lindex [dict get $device($name) gates] 0] + 1.0}]
+    pin $net metal3 [expr {$x - 0.25}] [expr {$ytop - 0.5}] [expr {$x + 0.25}] $ytop
+}
 
 finish isebuf_bias

@@ -93,6 +93,25 @@ proc ring {name net} {
     }
 }
 
+# Clamp below the channel, tops on the pMOS line
+# A 0.4 um gate leaves its pad 0.39 um from each strip, too close for three
+# stubs side by side. The gate pad runs right on Metal2 past the ring to its
+# own stub, and the source is strapped to the ring on Metal1. The unused
+# bottom pad and the short gate stub are grown to pass M2.d and M3.d.
+proc clamp {kind name x drain gate supply} {
+    global prow
+    set y [expr {$prow - [height 1]}]
+    device $kind $name $x $y 1 0.4 1
+    diffusion $name 0 $drain
+    wire metal1 [expr {$x + 1.16}] [expr {$y + 0.9}]   [expr {$x + 1.88}] [expr {$y + 1.3}]
+    wire metal2 [expr {$x + 0.77}] [expr {$y + 1.665}] [expr {$x + 2.45}] [expr {$y + 1.955}]
+    wire metal2 [expr {$x + 0.77}] [expr {$y - 0.2}]   [expr {$x + 1.03}] [expr {$y + 0.515}]
+    box values [expr {$x + 2.15}] [expr {$y + 1.71}] [expr {$x + 2.35}] [expr {$y + 1.91}]
+    paint via2
+    stub $gate [expr {$x + 2.1}] [expr {$x + 2.4}] [expr {$y + 1.56}] [expr {$y + 1.91}]
+    ring $name $supply
+}
+
 # Tracks from the leftmost to the rightmost stub, or on to a port
 proc tracks_draw {right ports} {
     global tracks reach
@@ -129,6 +148,10 @@ foreach group $order {
     }
     set ty [expr {$ty + $pitch}]
 }
+
+# Clamp gates below the vdd track
+dict set tracks on  [expr {[dict get $tracks vdd] - $pitch}]
+dict set tracks off [expr {[dict get $tracks vdd] - 2 * $pitch}]
 
 box values 0 2.0 0 2.0
 magic::gencell sg13g2::rppd RZ w 1 l 96 guard 0 bar 0
@@ -193,6 +216,10 @@ diffusion MCONV 0 casc
 gate      MCONV 0 ngate
 diffusion MCONV 1 vss
 
+# Clamps, right of MPD
+clamp pmos MCLP 42.0 pgate on  vdd
+clamp nmos MCLN 46.0 ngate off vss
+
 # Tie rings
 foreach name {MI2 MDT MDA MPD} {
     ring $name vdd
@@ -227,6 +254,6 @@ dict lappend reach vss 49.0 50.4
 # Tracks and ports
 # -----------------------------------------------------------------------------
 
-tracks_draw $right {vdd vss nbias pbias ncas v1 v2 bsense ngate pgate}
+tracks_draw $right {vdd vss nbias pbias ncas v1 v2 bsense ngate pgate on off}
 
 finish isebuf_replica

@@ -36,13 +36,17 @@ rtrim1 drive1 trim1  1k
 rtrim2 drive2 trim2  1k
 rtrim3 drive3 trim3  1k
 
+* on and off, buffer enabled
+ron    vdd    on     1k
+roff   off    0      1k
+
 * -----------------------------------------------------------------------------
 * Neighbours
 * -----------------------------------------------------------------------------
 * y is held through 100 kOhm standing for the first-stage output resistance,
 * and v1 is forced near the level of the M1 diode in the output cell.
 vy     ys     0      {vyq}
-ry     ys     y      100k
+rys    ys     y      100k
 vv1    v1     0      {vv1}
 xmoutp out    x      vddo vddo sg13_lv_pmos w=80u l=0.4u ng=10 m=1
 xmoutn out    y      vss  vss  sg13_lv_nmos w=28u l=0.6u ng=10 m=1
@@ -53,7 +57,7 @@ cl     out    vl     {cload}
 * -----------------------------------------------------------------------------
 * Block under test
 * -----------------------------------------------------------------------------
-xbat   vdd vss x y v1 bforce ngate pgate trim0 trim1 trim2 trim3 isebuf_battery
+xbat   vdd vss x y ry v1 bforce ngate pgate trim0 trim1 trim2 trim3 on off isebuf_battery
 
 .control
 set num_threads=1

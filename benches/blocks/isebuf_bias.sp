@@ -16,10 +16,14 @@ vss   vss   0      0
 ib    0     ibias  {ibias}
 rib   ibias 0      10meg
 
+* Clamps held off
+ron   on    vdd    1k
+renb  enb   vss    1k
+
 * -----------------------------------------------------------------------------
 * Block under test
 * -----------------------------------------------------------------------------
-xbias vdd   vss    ibias  nbias  pbias  isebuf_bias
+xbias vdd   vss    ibias  nbias  pbias  enb    on     isebuf_bias
 
 * -----------------------------------------------------------------------------
 * Next stage

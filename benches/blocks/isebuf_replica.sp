@@ -27,10 +27,14 @@ xmcb2  pbias ncas  nb2  vss  sg13_lv_nmos w=5u  l=1u  ng=1 m=1
 xmb2   nb2   nbias vss  vss  sg13_lv_nmos w=5u  l=2u  ng=1 m=1
 xmb3   pbias pbias vdd  vdd  sg13_lv_pmos w=20u l=2u  ng=1 m=1
 
+* Clamps held off
+ron    on    vdd   1k
+roff   off   vss   1k
+
 * -----------------------------------------------------------------------------
 * Block under test
 * -----------------------------------------------------------------------------
-xrep   vdd vss nbias pbias ncas v1 v2 b ngate pgate isebuf_replica
+xrep   vdd vss nbias pbias ncas v1 v2 b ngate pgate on off isebuf_replica
 
 * -----------------------------------------------------------------------------
 * Next stage
