@@ -12,9 +12,13 @@ isebuf design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading added case R1. The first
 cut was then reviewed by reading its netlists and benches and running single
-benches, which added F1 to F4, N1 and N2. Each finding is a case that fails
-the plan or the first cut as written. The table gives its severity, the fix
-taken into the design and the run that covers it.
+benches, which added F1 to F4, N1 and N2. The assembled buffer was reviewed
+in the same way (G1 to G5, N3), and the plan of the second iteration by
+checking devices at their bias points (P1 to P5). Each finding is a case
+that fails the plan or the design as written. The table gives its severity,
+the fix taken into the design and the run that covers it. A row marked open
+has no fix in the design yet, and its failing case is the review's run on
+the assembled extraction at commit b9b6bf0.
 
 The runs are named as follows.
 
@@ -247,6 +251,101 @@ The runs are named as follows.
        bench, stops ngspice on a code outside 0 to 15.
      - Done. settle at code 17 is reported as not measured, with the
        error naming trim_code_outside_0_to_15.
+   * - G1
+     - Steps into the bottom of the input range settle in up to 629 ns at
+       ss_hot, code 8 (0.35 V to 0.05 V in 377 ns, 10 mV at 0.05 V in
+       421 ns), where the loop gain is 17.4 dB and the unity-gain
+       frequency 6.4 MHz, because Moutn is in triode and the pair leaves
+       saturation.
+     - serious
+     - Not taken yet. The planned fix is a folded-cascode first stage
+       with cascode compensation and Moutn sized from the Y floor.
+     - Open. Failing case from the review runs on the assembled
+       extraction at commit b9b6bf0. No row is taken at 0.05 V or
+       0.35 V yet.
+   * - G2
+     - The held quiescent current with 30 fixed-seed mismatch samples at
+       ff_hot runs from 103.0 µA to 115.8 µA (σ 2.98 µA, mean + 3σ about
+       118 µA), and one sample is trimmed to code 0.
+     - serious
+     - Not taken yet. The planned fix holds the converter drain at B,
+       runs the Ir sources and the pgate diode at one V_SD and budgets
+       the untrimmed σ at 3 µA.
+     - Open. Failing case from the review runs at commit b9b6bf0. No row
+       is taken on the held current with mismatch yet.
+   * - G3
+     - The trim steps alternate at ff_hot (+4.0 µA to +4.8 µA at odd
+       codes, +0.35 µA to +1.8 µA at even codes, 0.88 LSB from the mean
+       step), and the trim segments lie outside the common-centroid
+       array.
+     - serious
+     - Not taken yet (see P5).
+     - Open. Failing case from the review runs at commit b9b6bf0.
+   * - G4
+     - With the bias current absent and the supply up, the output pair
+       draws 0.63 mA at tt and 1.26 mA at ff_cold, with X and Y floating
+       to a state in which both output devices conduct.
+     - minor
+     - A bias-present detector in the new enable cell drives the safe
+       state when the bias is missing, exactly as with en low: X to vdd,
+       Y, ngate and the Ir sinks off, pgate and pbias to vdd.
+     - BIAS_ABSENT_COVER
+   * - G5
+     - At ss_cold, 1.08 V the DA tail (124 mV of V_SD against 163 mV) and
+       the converter cascode (68 mV against 150 mV) are out of
+       saturation, and at ff_hot, 1.32 V the bias mirror and the input
+       mirror are out by 16 mV to 73 mV.
+     - minor
+     - Not taken yet. The planned fix resizes them and rechecks every
+       device with a headroom diagnostic.
+     - Open. Failing case from the review runs at commit b9b6bf0.
+   * - N3
+     - ``make run`` prints a missed stretch row like a binding one and
+       ends without a verdict line, the README has no set-up steps or
+       run times, ``make layout`` hides a missing Magic in a log, and
+       parts of the datasheet and its plots disagree with their runs.
+     - minor
+     - Not taken yet.
+     - Open.
+   * - P1
+     - In the safe state with X at vdd and Y at vss, R (200 kΩ) would
+       carry 6.0 µA at tt and 7.4 µA at 1.32 V with bcs resistors,
+       against 1 µA for the whole buffer.
+     - serious
+     - Two series switches (2u/0.4u each) join R to Y and open in the
+       safe state. An always-on twin of one unit sits in R' at B, so
+       R'/R holds with both in the string.
+     - R_CURRENT_COVER
+   * - P2
+     - A2 of the output stage is about 1.0 to 1.4 with Moutn in triode
+       at 0.05 V, so Miller compensation from Y would halve the crossing
+       there.
+     - serious
+     - Not taken yet. The planned fix returns Cc and Rz to the source of
+       the Y-side cascode of a folded-cascode stage.
+     - Open.
+   * - P3
+     - The drift of the held current at ff_hot comes mainly from the
+       battery copy chain: V_AB/(V1 − B) falls from 0.993 to 0.977 and the
+       DA offset grows from 1.45 mV to 3.49 mV.
+     - serious
+     - Not taken yet.
+     - Open.
+   * - P4
+     - A ±4σ trim span with four bits does not fit the ±6 µA budget with
+       the untrimmed σ of 5.95 µA.
+     - serious
+     - Not taken yet. The planned fix budgets the untrimmed σ at 3 µA
+       first.
+     - Open.
+   * - P5
+     - The trim steps alternate because an on 16u/0.4u switch draws
+       8.4 nA of gate current at ff_hot from node B, against an Ir' LSB
+       of 14.7 nA.
+     - minor
+     - Not taken yet. The planned fix gives each switch a dummy driven in
+       antiphase, or raises Ir'.
+     - Open.
 
 2. Crossings
 ------------

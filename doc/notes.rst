@@ -148,3 +148,14 @@ place while the plate shrank from its lower-left corner, so out was open and
 the trim sweep ran for over 8 minutes before it was stopped. The record now
 moves the pin with the plate's edge and refuses a copy whose comp cell or
 assembly fails DRC or LVS.
+
+15. Bias detector pull-up moving the trim
+-----------------------------------------
+
+The first bias-present detector had a 0.3u/10u pull-up, which carries
+1.08 µA from vdd whenever the bias is present. That current is part of the
+supply current that the trim routine reads, so the estimate at tt rose by
+1.1 µA and the routine picked code 7 in place of 8 on the schematic. The
+pull-up is now 0.15u/20u (0.29 µA at tt), which the detector's 2 µA copy of
+the bias still overrides at every corner, and the trim constant was taken
+again with it.

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# isebuf_open.tcl    six drawn leaves assembled, node B split
+# isebuf_open.tcl    seven drawn leaves assembled, node B split
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Each leaf is read from its finished GDS instead, which keeps the 5 nm
 # geometry and the EXTBlock that Magic needs to see an rppd. Cells shared by
 # two leaves are the same device and are read once.
-foreach leaf {isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp} {
+foreach leaf {isebuf_enable isebuf_bias isebuf_input isebuf_replica isebuf_battery isebuf_output isebuf_comp} {
     set view [file join .. $leaf.gds]
     if {![file exists $view]} {
         error "no drawn view of $leaf"
@@ -94,6 +94,7 @@ leaf isebuf_bias    xbias    0    103.0
 leaf isebuf_output  xoutput  82.0 103.0   h
 leaf isebuf_input   xinput   0    138.0   v
 leaf isebuf_comp    xcomp    53.0 138.0
+leaf isebuf_enable  xenable  25.0 88.6    180
 
 set column(nbias)  54.3
 set column(pbias)  55.1
@@ -363,6 +364,113 @@ wire metal4 [expr {$xf - 0.9}] [expr {$yf - 0.15}] [expr {$xf + 0.3}] [expr {$yf
 vwire metal5 $xf $yf 96.5
 
 # -----------------------------------------------------------------------------
+# Enable cell
+# -----------------------------------------------------------------------------
+# The enable cell sits turned above the replica, its signal ports facing the
+# channel. enb and on rise past the channel on Metal5 at x 58.5 and 59.4 and
+# come down onto the top edge of the bias cell. on and off reach the replica
+# on Metal5 just right of the enable cell, and cross to the battery's right
+# edge on Metal5 between the battery and the vss strap.
+
+set xenb    58.5
+set xon     59.4
+set xoff    52.4
+set xonrep  53.3
+set xeast   63.0
+set xoffup  63.8
+set xondown 146.4
+set xoffdn  147.2
+set yon     102.6
+set yoff    101.9
+set yswitch 101.2
+set yenb    135.5
+set yonbias 136.3
+
+# Rails
+lassign [patch xenable/vdd] x1 y1 x2 y2
+set yr [expr {($y1 + $y2) / 2.0}]
+wire metal1 $x2 $y1 [expr {$x2 + 0.7}] $y2
+via 1 4 [expr {$x2 + 0.4}] $yr 0.5 0.3
+hwire metal4 $yr [expr {$x2 + 0.4}] $column(vdd)
+via 4 5 $column(vdd) $yr 0.6 0.3
+
+lassign [patch xenable/vss] x1 y1 x2 y2
+set yr [expr {($y1 + $y2) / 2.0}]
+set xs 24.5
+wire metal1 [expr {$xs - 0.3}] $y1 $x1 $y2
+via 1 4 $xs $yr 0.6 0.3
+vwire metal4 $xs $yr $yvss 0.6
+via 4 6 $xs $yvss 1.0 1.0
+
+# nbias from its column
+lassign [centre xenable/nbias] xp yp
+hwire metal3 $yp $xp $column(nbias)
+via 3 5 $column(nbias) $yp 0.5 0.3
+
+# enb up the channel to the bias cell
+lassign [centre xenable/enb] xp yp
+hwire metal3 $yp $xp $xenb
+via 3 4 $xenb $yp 0.3 0.3
+vwire metal4 $xenb $yp $yswitch
+via 4 5 $xenb $yswitch 0.3 0.3
+vwire metal5 $xenb $yswitch $yenb
+via 4 5 $xenb $yenb 0.3 0.3
+lassign [centre xbias/enb] xb yb
+hwire metal4 $yenb $xb $xenb
+via 3 4 $xb $yenb 0.3 0.3
+vwire metal3 $xb $yb $yenb
+
+# on to the replica, the bias cell and the battery
+lassign [centre xenable/on] xp yp
+hwire metal3 $yp $xp $xon
+via 3 4 $xon $yp 0.3 0.3
+vwire metal4 $xon $yp $yswitch
+via 4 5 $xon $yswitch 0.3 0.3
+vwire metal5 $xon $yswitch $yonbias
+via 4 5 $xon $yonbias 0.3 0.3
+lassign [centre xbias/on] xb yb
+hwire metal4 $yonbias $xb $xon
+via 3 4 $xb $yonbias 0.3 0.3
+vwire metal3 $xb $yb $yonbias
+
+lassign [centre xreplica/on] xr yr
+via 4 5 $xonrep $yr 0.3 0.3
+vwire metal5 $xonrep $yr $yp
+via 3 5 $xonrep $yp 0.5 0.3
+
+via 4 5 $xon $yon 0.3 0.3
+hwire metal4 $yon $xon $xeast
+via 4 5 $xeast $yon 0.3 0.3
+hwire metal5 $yon $xeast $xondown
+via 4 5 $xondown $yon 0.3 0.3
+lassign [centre xbattery/on] xb yb
+vwire metal4 $xondown $yb $yon
+via 3 4 $xondown $yb 0.3 0.3
+hwire metal3 $yb $xb $xondown
+
+# off to the replica and the battery
+lassign [centre xenable/off] xp yp
+hwire metal3 $yp $xp $xoff
+via 3 5 $xoff $yp 0.5 0.3
+lassign [centre xreplica/off] xr yr
+via 4 5 $xoff $yr 0.3 0.3
+vwire metal5 $xoff $yr $yoff
+via 4 5 $xoff $yoff 0.3 0.3
+hwire metal4 $yoff $xoff $xoffup
+via 4 5 $xoffup $yoff 0.3 0.3
+hwire metal5 $yoff $xoffup $xoffdn
+via 4 5 $xoffdn $yoff 0.3 0.3
+lassign [centre xbattery/off] xb yb
+vwire metal4 $xoffdn $yb $yoff
+via 3 4 $xoffdn $yb 0.3 0.3
+hwire metal3 $yb $xb $xoffdn
+
+# ry named for the benches
+lassign [patch xbattery/ry] x1 y1 x2 y2
+box values $x1 $y1 $x2 $y2
+label ry c metal3
+
+# -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
 
@@ -379,7 +487,7 @@ pin  out    metal5 {*}$out_pin
 mark ibias  metal5 {*}$ibias_pin 0.15
 mark bsense metal5 {*}$bsense_pin
 mark bforce metal5 $xf 96.5
-foreach net {inp inn trim0 trim1 trim2 trim3} leafcell {xinput xinput xbattery xbattery xbattery xbattery} {
+foreach net {inp inn trim0 trim1 trim2 trim3 en} leafcell {xinput xinput xbattery xbattery xbattery xbattery xenable} {
     pin $net metal3 {*}[patch $leafcell/$net]
 }
 
