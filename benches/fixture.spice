@@ -2,7 +2,7 @@
 * fixture.spice    supplies, bias, enable, trim pins and load
 * -----------------------------------------------------------------------------
 
-.param code=8 ripple=0 enable=1 enable_at=1
+.param code=8 ripple=0 enable=1 toggle_at=1
 .include trimcode.spice
 
 * supplies
@@ -15,8 +15,8 @@ ib     0     ibias  {ibias}
 rib    ibias 0      10meg
 
 * enable through 1 kohm
-* High, or with enable=0 low until enable_at and then rising in 1 ns.
-ven    ten   0  pwl(0 {vdd*enable} {enable_at} {vdd*enable} {enable_at + 1n} {vdd})
+* High, or low with enable=0. At toggle_at it changes level in 1 ns.
+ven    ten   0  pwl(0 {vdd*enable} {toggle_at} {vdd*enable} {toggle_at + 1n} {vdd*(1 - enable)})
 ren    ten   en  1k
 
 * trim code through 1 kohm
