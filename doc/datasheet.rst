@@ -377,7 +377,7 @@ V_XQ − V_YQ. R' is 15 1/8 units of 25 kΩ plus the code in steps of 1/8 unit,
 so code 8 gives the nominal R', and a step moves the current by about 1.9 µA
 at tt. The production routine (``isebuf/trim.py``) runs at 27 °C and 1.2 V.
 It measures the supply current drawn from vdd and vddo at each of the 16
-codes, subtracts 75.0 µA and picks the code whose estimate is nearest 100
+codes, subtracts 75.3 µA and picks the code whose estimate is nearest 100
 µA. The constant is the current of every branch but the output pair at tt,
 27 °C, 1.2 V and code 8. The routine refuses a curve that does not rise with
 the code. The 10 µA of ibias comes from the tester's own source and is not

@@ -68,7 +68,7 @@ The runs are named as follows.
        currents move, and a bias source from vdd is not subtracted.
      - serious
      - R = 200 kΩ (two sinks) and R' about 4R, ibias from the bench's own
-       source, cascoded bias mirrors, one constant (75.0 µA) subtracted.
+       source, cascoded bias mirrors, one constant (75.3 µA since the enable cell was added) subtracted.
      - Done. The iq bench prints the estimate error, and the stretch row
        trim_estimate_error holds it to ±3 µA at every corner. Sign-off
        run: 0.03 µA at tt, −1.68 µA at ss, +2.10 µA at ff. With 30

@@ -86,7 +86,7 @@ met on the way in `doc/notes.rst`.
 ## 3. Trim
 
 The production routine (`isebuf/trim.py`) measures the supply current at each
-of the 16 codes at 27 °C and 1.2 V, subtracts 75.0 µA and picks the code whose
+of the 16 codes at 27 °C and 1.2 V, subtracts 75.3 µA and picks the code whose
 estimate is nearest 100 µA. The constant is the supply current of every
 branch but the output pair (the current drawn from vdd, not vddo) at tt,
 27 °C, 1.2 V and code 8. With it the iq bench reads an estimate error of
