@@ -18,7 +18,8 @@ LOCKED = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 # Buffer benches at the crossings, with the codes that bound each figure
 BUFFER_BENCHES = [("openloop", ["code=0,15"]), ("settle", None), ("iq", None),
-                  ("function", None), ("replica", ["code=0,15"]), ("startup", None)]
+                  ("function", None), ("replica", ["code=0,15"]), ("startup", None),
+                  ("powerdown", None), ("shared", None)]
 
 
 # Model agreement with Cc moved, in copies of the project
