@@ -289,7 +289,13 @@ The runs are named as follows.
      - A bias-present detector in the new enable cell drives the safe
        state when the bias is missing, exactly as with en low: X to vdd,
        Y, ngate and the Ir sinks off, pgate and pbias to vdd.
-     - BIAS_ABSENT_COVER
+     - Done. The start-up bench holds the bias off for 20 µs after the
+       supply ramp (row bias_absent_current, I(vddo) at most 10 µA) and
+       then checks the intended final state (row bias_late_startup, at
+       most 10 µs). Sign-off run at commit a42bf5f: I(vddo) at most
+       0.054 µA (ff_hot) while the bias is missing, start-up 3.83 µs at
+       worst (ss_cold) once it arrives. The enable cell's own row puts the
+       detector's release between 0.83 µA and 1.53 µA of bias current.
    * - G5
      - At ss_cold, 1.08 V the DA tail (124 mV of V_SD against 163 mV) and
        the converter cascode (68 mV against 150 mV) are out of
@@ -315,7 +321,13 @@ The runs are named as follows.
      - Two series switches (2u/0.4u each) join R to Y and open in the
        safe state. An always-on twin of one unit sits in R' at B, so
        R'/R holds with both in the string.
-     - R_CURRENT_COVER
+     - Done. The power-down bench prints the current in R from its drop
+       at the nominal 200 kΩ: 0.99 nA at tt and 89.9 nA at ff_hot, where
+       the open switches leak, and the supply current with en low is
+       0.42 µA at worst (ff_hot, sign-off run at commit a42bf5f). The
+       switches diagnostic (schematic, commit e963027) reads the series
+       pair at 0.504 to 0.517 of the twin's resistance, against R/R' of
+       0.496 at code 8, and 379 Ω to 1.32 kΩ, under 0.7 % of R.
    * - P2
      - A2 of the output stage is about 1.0 to 1.4 with Moutn in triode
        at 0.05 V, so Miller compensation from Y would halve the crossing

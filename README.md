@@ -7,7 +7,10 @@ parallel with 10 kΩ returned to 0.25 V) from the 1.2 V core supply, with
 sg13_lv devices only. The output stage is the resistor-battery class-AB stage
 of Carvajal, Torralba, Ramírez-Angulo, Tombs and Muñoz ("Low voltage class-AB
 output stages for CMOS op-amps", ESSCIRC 2002, section 3), whose quiescent
-current is set by a replica loop and trimmed by four static bits.
+current is set by a replica loop and trimmed by four static bits. A static
+enable pin turns every branch off and leaves the output high-impedance, so
+several buffers can share one sampling node, and the same safe state holds
+while the bias current is missing.
 
 ## 1. Block diagram
 
@@ -18,6 +21,13 @@ high frequency. The replica loop sets Ir so that V_AB equals V_XQ − V_YQ of tw
 replica diodes, M1 and M2, each an eleventh finger beside the ten of Moutp and
 Moutn, which gives the output pair 100 µA. The 10 µA bias current is copied by
 cascoded NMOS mirrors, whose cascode gates also hold the I1 sink.
+
+The enable cell makes on = en and bias present, where a 1/5 copy of the bias
+current must overcome a 0.3 µA pull-up. With on low, small clamps hold X,
+pgate and pbias at vdd and Y and ngate at vss, nbias is held at vss while en
+is low, and two series switches open R from Y, so no branch carries current.
+An always-on twin of the series switch sits in R' at node B, so R'/R is the
+same with both switches in the strings.
 
 ```
    vdd                          vdd                    vddo
@@ -35,17 +45,21 @@ cascoded NMOS mirrors, whose cascode gates also hold the I1 sink.
  replica: V1 (M1, I1 = 10 uA) -- R' with trim -- B -- Ir' sink (ngate)
           V2 (M2, I2 = 10 uA)    DA(B, V2) -> ngate -> converter -> pgate
           R = 8 units, R' = 15 1/8 units + trim, Ir = 2 Ir'
+
+ enable:  on = en and (nbias copy > pull-up), off = not on
+          on low: X, pgate, pbias to vdd; Y, ngate to vss; R opened at Y
 ```
 
 ## 2. Results
 
-Every binding row of the specification is met on the extracted layout of the
-whole amplifier at the five locked corners, and `signoff run
-signoff/isebuf.toml` at commit c3b1f8f ends SIGNOFF PASS. Three stretch rows
-are missed and gate nothing: the untrimmed current at code 8 at ff_hot, PSRR
-at 1 MHz at three corners, and the model's THD at ss_cold. `signoff/pending`,
-which CI prints, is empty. The datasheet (`doc/datasheet.rst`) gives every
-figure per corner, schematic and extracted side by side.
+Every binding row of the specification and every project row is met on the
+extracted layout of the whole amplifier at the five locked corners, and
+`signoff run signoff/isebuf.toml` at commit a42bf5f ends SIGNOFF PASS. Three
+stretch rows are missed and gate nothing: the untrimmed current at code 8 at
+ff_hot, PSRR at 1 MHz at three corners, and the model's THD at ss_cold.
+`signoff/pending`, which CI prints, is empty. The datasheet
+(`doc/datasheet.rst`) gives every figure per corner, schematic and extracted
+side by side.
 
 The figures below are from that run, which simulates the extraction of the
 assembled cell `isebuf_open`. The corners are tt; ss at 1.08 V and 105 °C or
@@ -54,29 +68,37 @@ passives. The worst corner is named beside each figure.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| open-loop DC gain, every code | ≥ 55 dB | 57.3 dB | ff_hot, code 0 | met, extracted |
-| unity-gain frequency, every code | ≥ 15 MHz | 17.97 MHz | ss_hot, code 0 | met, extracted |
-| phase margin, every code | ≥ 55° | 69.2° | ff_hot, code 0 | met, extracted |
-| trimmed output quiescent current | 85 to 115 µA | 95.6 µA to 111.0 µA | ss_cold, ff_hot | met, extracted |
-| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 117.6 µA | ff_hot | missed, extracted |
-| input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.27 mV | tt | met, schematic (`--schematic`, same commit) |
-| input offset, mean ± 3σ of 30 samples | within ±9 mV | +3.30 mV | tt | met, extracted |
-| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.2 ns | ss_hot | met, extracted |
-| lowest output-device current in the step | ≥ 10 µA | 40.4 µA | ss_cold | met, extracted |
-| total supply current, highest code | ≤ 400 µA | 188.7 µA | tt | met, extracted |
-| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 3.25 mV | ff_hot | met, extracted |
-| replica loop phase margin, every code | ≥ 55° | 60.6° | ff_cold, code 0 | met, extracted |
-| start-up after a 1 µs supply ramp | ≤ 10 µs | 4.55 µs | ss_cold | met, extracted |
-| model settling agreement | ≤ 10 % | 3.8 % | ff_cold | met, model against extracted |
-| model phase margin (project row) | ≥ 55° | 71.6° | ff_hot | met, model |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted |
-| THD from the model (stretch) | ≤ −60 dB | −59.0 dB | ss_cold | missed, model |
-| trim estimate error (budget, stretch row) | within ±3 µA | +2.10 µA | ff_hot | met, extracted |
+| open-loop DC gain, every code | ≥ 55 dB | 57.4 dB | ff_hot, code 0 | met, extracted |
+| unity-gain frequency, every code | ≥ 15 MHz | 17.95 MHz | ss_hot, code 0 | met, extracted |
+| phase margin, every code | ≥ 55° | 69.0° | ff_hot, code 0 | met, extracted |
+| trimmed output quiescent current | 85 to 115 µA | 95.5 µA to 111.6 µA | ss_cold, ff_hot | met, extracted |
+| quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 118.3 µA | ff_hot | missed, extracted |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | SCHEM_OFFSET | tt | met, schematic (`--schematic`, same commit) |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | −3.17 mV | tt | met, extracted |
+| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.1 ns | ss_hot | met, extracted |
+| lowest output-device current in the step | ≥ 10 µA | 40.5 µA | ss_cold | met, extracted |
+| total supply current, highest code | ≤ 400 µA | 188.8 µA | tt | met, extracted |
+| follower error, 0.05 V to 0.35 V | ≤ 9 mV | 3.30 mV | ff_hot | met, extracted |
+| replica loop phase margin, every code | ≥ 55° | 59.9° | ff_cold, code 0 | met, extracted |
+| start-up after a 1 µs supply ramp | ≤ 10 µs | 4.56 µs | ss_cold | met, extracted |
+| model settling agreement | ≤ 10 % | 3.9 % | ff_cold | met, model against extracted |
+| model phase margin (project row) | ≥ 55° | 71.2° | ff_hot | met, model |
+| supply current with en low (project row) | ≤ 1 µA | 0.42 µA | ff_hot | met, extracted |
+| output leakage with en low, out at 0.05 V and 0.35 V (project row) | ≤ 1 µA | 0.39 µA | ff_hot | met, extracted |
+| wake-up from en rising to 0.1 % (project row) | ≤ 5 µs | 4.29 µs | ss_cold | met, extracted |
+| I(vddo) with the bias held off for 20 µs (project row) | ≤ 10 µA | 0.054 µA | ff_hot | met, extracted |
+| start-up once the late bias arrives (project row) | ≤ 10 µs | 3.83 µs | ss_cold | met, extracted |
+| follower error with a disabled buffer on the output (project row) | ≤ 9 mV | 3.29 mV | ff_hot | met, extracted |
+| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.0 dB | ff_hot | missed, extracted |
+| THD from the model (stretch) | ≤ −60 dB | −58.9 dB | ss_cold | missed, model |
+| trim estimate error (budget, stretch row) | within ±3 µA | +2.12 µA | ff_hot | met, extracted |
 
-Three planted faults are caught. In the same run `replica_inputs_swapped`
-fails the start-up row and `comp_zero_resistor_shorted` (Rz shorted in
-schematic and layout) fails the model's phase margin row at every corner,
-and `battery_link_missing` fails LVS in the battery's configuration. The
+Four planted faults are caught. In the same run `replica_inputs_swapped`
+fails the start-up row, `comp_zero_resistor_shorted` (Rz shorted in
+schematic and layout) fails the model's phase margin row, and
+`x_clamp_wrong_polarity` (the X clamp's gate on off in place of on, in
+schematic and layout) fails the power-down supply row, and
+`battery_link_missing` fails LVS in the battery's configuration. The
 crossing corners, the loop gain against input level, the trim spread with
 mismatch and the model agreement with Cc moved are in `doc/crossings.rst`,
 `doc/levels.rst`, `doc/mismatch.rst` and `doc/agreement.rst`. The design
@@ -89,9 +111,10 @@ The production routine (`isebuf/trim.py`) measures the supply current at each
 of the 16 codes at 27 °C and 1.2 V, subtracts 75.3 µA and picks the code whose
 estimate is nearest 100 µA. The constant is the supply current of every
 branch but the output pair (the current drawn from vdd, not vddo) at tt,
-27 °C, 1.2 V and code 8. With it the iq bench reads an estimate error of
-0.03 µA at tt, −1.68 µA at ss and +2.10 µA at ff, and picks codes 8, 12 and
-5 (sign-off run at commit c3b1f8f). The quiescent
+27 °C, 1.2 V and code 8, and it includes the 0.3 µA of the enable cell's
+bias detector. With it the iq bench reads an estimate error of 0.01 µA at
+tt, −1.75 µA at ss and +2.12 µA at ff, and picks codes 8, 12 and 5
+(sign-off run at commit a42bf5f). The quiescent
 current rises with the code, and the routine refuses a curve that does not.
 The 10 µA bias current comes from the tester's own source into ibias and is
 not part of the supply current.
@@ -99,8 +122,8 @@ not part of the supply current.
 ## 4. Pins
 
 The top cell `isebuf` is defined in `netlist/isebuf.spice` above
-`isebuf_open` (`netlist/isebuf_open.spice`), which holds the six leaf cells of
-`cells/`.
+`isebuf_open` (`netlist/isebuf_open.spice`), which holds the seven leaf cells
+of `cells/`.
 
 | pin | use |
 |---|---|
@@ -110,6 +133,7 @@ The top cell `isebuf` is defined in `netlist/isebuf.spice` above
 | out | output |
 | ibias | 10 µA pushed in by the bias source |
 | trim0 to trim3 | static trim code, trim0 the least significant bit, 0 or vdd |
+| en | static enable, vdd on, 0 off with the output high-impedance |
 
 `isebuf_open` has the same pins plus bforce and bsense, the two sides of the
 replica node B, for the replica loop bench. `isebuf` joins them.
@@ -125,22 +149,28 @@ their area as `signoff run` reports it.
 
 | cell | area (µm²) | own row |
 |---|---|---|
+| isebuf_enable | 210 | bias current at which the detector releases |
 | isebuf_input | 2607 | first-stage gain, tail current |
 | isebuf_bias | 2321 | pbias copy of ibias, drop across Rb |
 | isebuf_replica | 5318 | loop regulation error |
 | isebuf_battery | 9001 | battery ratio at code 8 |
 | isebuf_output | 361 | I(Moutp)/I(M1) |
 | isebuf_comp | 3875 | Cc and Cb seen from y |
-| isebuf_open | 30392 | replica loop phase margin at code 8 |
+| isebuf_open | 30464 | replica loop phase margin at code 8 |
 
 R and R' form one common-centroid array of 23 unit strips with a dummy at
 each end, the Ir and Ir' sources and sinks are each a common-centroid row,
 and the input pair and its mirror are drawn ABBA with dummies. The planted
 fault `battery_link_missing` (one series link left out of the array script)
-fails LVS in the battery's configuration.
+fails LVS in the battery's configuration. The safe-state devices sit in the
+leaves they act on: the pbias and nbias clamps in the bias cell, the pgate
+and ngate clamps in the replica, and the X and Y clamps, the two series
+switches of R and their twin in the battery, the twin between the pair. The
+enable cell sits above the replica, and en, enb, on and off run through the
+channel between the replica and the battery.
 
-`layout/isebuf_open.tcl` reads the six finished leaf GDS files, places them
-in a cell of 147.6 µm by 205.9 µm and wires them with straight wires and
+`layout/isebuf_open.tcl` reads the seven finished leaf GDS files, places them
+in a cell of 148.0 µm by 205.9 µm and wires them with straight wires and
 vias, with a vss grid on TopMetal1, a vdd strap on TopMetal2 and out, vddo
 and vsso on Metal5. Its schematic for LVS, `build/cells/isebuf_open.spice`,
 is written by the Makefile from `netlist/isebuf_open.spice` and the leaf
