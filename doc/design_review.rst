@@ -25,6 +25,13 @@ The runs are named as follows.
 * The sign-off run is ``signoff run signoff/isebuf.toml`` at commit c3b1f8f
   (SIGNOFF PASS). The whole amplifier is simulated from the extraction of
   the assembled layout ``isebuf_open`` at the five locked corners.
+* The power-down run is the same command at commit a42bf5f (SIGNOFF PASS),
+  after the enable cell and the safe state were added. Rows G4 and P1 cite
+  it. Against the sign-off run, its worst replica margin fell by 0.7°
+  (60.6° to 59.9°), its held current rose by 0.6 µA at ff_hot, its
+  follower error by 0.05 mV and the model's phase margin fell by 0.4°,
+  and the upper 3σ bound of the offset moved from +3.30 mV to +2.42 mV.
+  Every other worst figure moved by less than 0.3 units of its row.
 * The leaf run is the earlier sign-off run at commit 5688259, in which each
   leaf was simulated from its own extraction with estimated wiring between
   the cells.
@@ -36,7 +43,8 @@ The runs are named as follows.
   ``doc/crossings.rst``, ``doc/levels.rst``, ``doc/mismatch.rst`` and
   ``doc/agreement.rst``, written by ``make crossings``, ``make levels``,
   ``make mismatch`` and ``make agreement``. The crossing table was taken on
-  the leaf run's circuit, and the other three on the assembled extraction.
+  the circuit of the power-down run, and the other three on the assembled
+  extraction before it.
 
 .. list-table::
    :header-rows: 1
@@ -362,11 +370,13 @@ The runs are named as follows.
 2. Crossings
 ------------
 
-The crossing table (``make crossings``, run at commit f5a1f87 on the circuit of the
-sign-off run) runs each bench below at ss_cold, ff_hot_low (ff, 1.08 V,
-105 °C), ss_hot_high (ss, 1.32 V, 105 °C), ff_hot, ss_cold_bcs, ss_hot_bcs
-and ff_cold_wcs. Every binding row and every leaf's own row is met there.
-The worst figures over those corners are given below.
+The crossing table (``make crossings``, ``doc/crossings.rst``, run on the
+circuit of the sign-off run at commit a42bf5f and written at commit a7cbb27,
+which changed documents alone) runs each bench below at ss_cold, ff_hot_low
+(ff, 1.08 V, 105 °C), ss_hot_high (ss, 1.32 V, 105 °C), ff_hot, ss_cold_bcs,
+ss_hot_bcs and ff_cold_wcs. Every binding row, every project row and every
+leaf's own row is met there, the power-down rows and the enable cell's
+detector among them. The worst figures over those corners are given below.
 
 .. list-table::
    :header-rows: 1
@@ -378,15 +388,15 @@ The worst figures over those corners are given below.
      - corner
    * - open-loop DC gain, codes 0 and 15
      - ≥ 55 dB
-     - 57.30 dB
+     - 57.37 dB
      - ff_hot, code 0
    * - unity-gain frequency, codes 0 and 15
      - ≥ 15 MHz
-     - 18.22 MHz
+     - 18.20 MHz
      - ss_hot_high, code 0
    * - phase margin, codes 0 and 15
      - ≥ 55°
-     - 68.95°
+     - 68.93°
      - ff_hot_low, code 0
    * - settling
      - ≤ 150 ns
@@ -398,24 +408,52 @@ The worst figures over those corners are given below.
      - ss_cold_bcs
    * - held quiescent current
      - 85 µA to 115 µA
-     - 95.2 µA to 110.96 µA
+     - 95.1 µA to 111.65 µA
      - ss_cold_bcs, ff_hot
    * - follower error
      - ≤ 9 mV
-     - 3.31 mV
+     - 3.42 mV
      - ff_hot_low
    * - replica loop margin, codes 0 and 15
      - ≥ 55°
-     - 65.3°
+     - 64.8°
      - ff_cold_wcs, code 0
    * - start-up
      - ≤ 10 µs
-     - 4.53 µs
+     - 4.56 µs
      - ss_cold
+   * - supply current with en low
+     - ≤ 1 µA
+     - 0.42 µA
+     - ff_hot
+   * - output leakage with en low
+     - ≤ 1 µA
+     - 0.39 µA
+     - ff_hot_low
+   * - wake-up
+     - ≤ 5 µs
+     - 4.29 µs
+     - ss_cold
+   * - I(vddo) with the bias absent
+     - ≤ 10 µA
+     - 0.055 µA
+     - ff_hot_low
+   * - start-up once the late bias arrives
+     - ≤ 10 µs
+     - 3.83 µs
+     - ss_cold
+   * - follower error, disabled buffer on the output
+     - ≤ 9 mV
+     - 3.40 mV
+     - ff_hot_low
+   * - enable cell, detector release
+     - 0.5 µA to 6 µA
+     - 0.83 µA
+     - ss_hot_bcs
 
-The held current at ss and ff with 1.32 V and 105 °C is 110.94 µA and
-110.96 µA. The untrimmed current at code 8 (a stretch row) reaches
-117.6 µA at ff_hot, the only row missed in the table.
+The held current at ss with 1.32 V and 105 °C is 110.90 µA. The untrimmed
+current at code 8 (a stretch row) reaches 118.3 µA at ff_hot, the only row
+missed in the table.
 
 3. Open points
 --------------

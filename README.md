@@ -170,7 +170,7 @@ enable cell sits above the replica, and en, enb, on and off run through the
 channel between the replica and the battery.
 
 `layout/isebuf_open.tcl` reads the seven finished leaf GDS files, places them
-in a cell of 148.0 µm by 205.9 µm and wires them with straight wires and
+in a cell of 147.9 µm by 205.9 µm and wires them with straight wires and
 vias, with a vss grid on TopMetal1, a vdd strap on TopMetal2 and out, vddo
 and vsso on Metal5. Its schematic for LVS, `build/cells/isebuf_open.spice`,
 is written by the Makefile from `netlist/isebuf_open.spice` and the leaf
