@@ -10,7 +10,8 @@ isebuf_enable block bench
 * -----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vss    vss    0      0
-ven    en     0      {vdd}
+ven    ten    0      {vdd}
+ren    ten    en     1k
 vmid   mid    0      {vdd/2}
 
 * -----------------------------------------------------------------------------
