@@ -129,17 +129,23 @@ wire metal1 0 $ytie $right [expr {$ytie + 0.3}]
 set yvdd [expr {$ywelltie + 0.15}]
 set yvss [expr {$ytie + 0.15}]
 
+# Inverter from a facing nMOS and pMOS
+proc inverter {lower upper in out} {
+    global yvss yvdd
+    lassign [point $lower/D] x ylow
+    lassign [point $upper/D] x yhigh
+    line $out $x $ylow $yhigh
+    lassign [point $lower/S] xtap
+    bridge $in $lower $upper $xtap
+    strap $lower/S $yvss
+    strap $upper/S $yvdd
+}
+
 # -----------------------------------------------------------------------------
 # Enable inverter
 # -----------------------------------------------------------------------------
 
-lassign [point MEN/D] x ylow
-lassign [point MEP/D] x yhigh
-line enb $x $ylow $yhigh
-lassign [point MEN/S] xtap
-bridge en MEN MEP $xtap
-strap MEN/S $yvss
-strap MEP/S $yvdd
+inverter MEN MEP en enb
 
 # -----------------------------------------------------------------------------
 # NOR
@@ -170,13 +176,7 @@ strap MNP1/S $yvdd
 # Output inverter
 # -----------------------------------------------------------------------------
 
-lassign [point MON/D] x ylow
-lassign [point MOP/D] x yhigh
-line off $x $ylow $yhigh
-lassign [point MON/S] xtap
-bridge on MON MOP $xtap
-strap MON/S $yvss
-strap MOP/S $yvdd
+inverter MON MOP on off
 
 # -----------------------------------------------------------------------------
 # Bias-present detector

@@ -407,31 +407,29 @@ lassign [centre xenable/nbias] xp yp
 hwire metal3 $yp $xp $column(nbias)
 via 3 5 $column(nbias) $yp 0.5 0.3
 
-# enb up the channel to the bias cell
-lassign [centre xenable/enb] xp yp
-hwire metal3 $yp $xp $xenb
-via 3 4 $xenb $yp 0.3 0.3
-vwire metal4 $xenb $yp $yswitch
-via 4 5 $xenb $yswitch 0.3 0.3
-vwire metal5 $xenb $yswitch $yenb
-via 4 5 $xenb $yenb 0.3 0.3
-lassign [centre xbias/enb] xb yb
-hwire metal4 $yenb $xb $xenb
-via 3 4 $xb $yenb 0.3 0.3
-vwire metal3 $xb $yb $yenb
+# Enable port up the channel and down onto the bias cell's top edge
+# Returns the port's height.
+proc up_to_bias {net x ytop} {
+    global yswitch
+    lassign [centre xenable/$net] xp yp
+    hwire metal3 $yp $xp $x
+    via 3 4 $x $yp 0.3 0.3
+    vwire metal4 $x $yp $yswitch
+    via 4 5 $x $yswitch 0.3 0.3
+    vwire metal5 $x $yswitch $ytop
+    via 4 5 $x $ytop 0.3 0.3
+    lassign [centre xbias/$net] xb yb
+    hwire metal4 $ytop $xb $x
+    via 3 4 $xb $ytop 0.3 0.3
+    vwire metal3 $xb $yb $ytop
+    return $yp
+}
 
-# on to the replica, the bias cell and the battery
-lassign [centre xenable/on] xp yp
-hwire metal3 $yp $xp $xon
-via 3 4 $xon $yp 0.3 0.3
-vwire metal4 $xon $yp $yswitch
-via 4 5 $xon $yswitch 0.3 0.3
-vwire metal5 $xon $yswitch $yonbias
-via 4 5 $xon $yonbias 0.3 0.3
-lassign [centre xbias/on] xb yb
-hwire metal4 $yonbias $xb $xon
-via 3 4 $xb $yonbias 0.3 0.3
-vwire metal3 $xb $yb $yonbias
+# enb to the bias cell
+up_to_bias enb $xenb $yenb
+
+# on to the bias cell, the replica and the battery
+set yp [up_to_bias on $xon $yonbias]
 
 lassign [centre xreplica/on] xr yr
 via 4 5 $xonrep $yr 0.3 0.3
