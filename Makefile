@@ -19,7 +19,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_
 .PHONY: all run check test rules plots signoff blocks layout crossings levels mismatch agreement diagnostics clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
-FOLLOWER := function openloop settle offset supply psrr replica startup iq
+FOLLOWER := function openloop settle offset supply psrr replica startup iq powerdown shared
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: $(NETLISTS)
