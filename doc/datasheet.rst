@@ -522,10 +522,10 @@ The histogram of the extracted samples is ``doc/offset_histogram.png``.
 --------------------------------
 
 The follower's loop gain is taken by double injection between out and inn,
-at code 8, with the input at the two ends and the middle of its range
-(``make levels``, ``doc/levels.rst``, on the extracted assembly at commit
-9241324). No row is taken at 0.05 V. There Moutn's V_DS equals the output
-and falls below its saturation voltage, so the gain drops, and the follower
+at code 8, with the input at both ends of its range and at 0.25 V (``make
+levels``, ``doc/levels.rst``, on the extracted assembly with the enable
+cell). No row is taken at 0.05 V. There Moutn's V_DS equals the output and
+falls below its saturation voltage, so the gain drops, and the follower
 error over the whole range stays within the 9 mV limit (section 4).
 
 The figures are listed below.
@@ -543,77 +543,77 @@ The figures are listed below.
      - 0.05
      - 32.0
      - 11.5
-     - 84.6
+     - 84.4
    * - tt
      - 0.25
      - 62.5
      - 24.4
-     - 78.3
+     - 78.0
    * - tt
      - 0.35
      - 64.5
      - 24.8
-     - 78.5
+     - 78.2
    * - ss_hot
      - 0.05
-     - 17.4
-     - 6.4
-     - 93.6
+     - 17.5
+     - 6.3
+     - 93.5
    * - ss_hot
      - 0.25
      - 60.1
-     - 18.2
-     - 80.7
+     - 18.1
+     - 80.5
    * - ss_hot
      - 0.35
      - 62.3
      - 18.4
-     - 80.9
+     - 80.7
    * - ss_cold
      - 0.05
-     - 32.0
+     - 32.1
      - 10.8
-     - 88.6
+     - 88.5
    * - ss_cold
      - 0.25
      - 63.3
      - 25.7
-     - 84.1
+     - 83.8
    * - ss_cold
      - 0.35
      - 65.6
-     - 26.1
-     - 84.3
+     - 26.0
+     - 83.9
    * - ff_hot
      - 0.05
-     - 23.9
+     - 23.8
      - 9.8
-     - 84.2
+     - 84.3
    * - ff_hot
      - 0.25
      - 58.8
-     - 22.2
-     - 72.3
+     - 22.1
+     - 72.1
    * - ff_hot
      - 0.35
      - 60.5
      - 22.5
-     - 72.4
+     - 72.2
    * - ff_cold
      - 0.05
      - 36.0
-     - 15.5
-     - 81.4
+     - 15.4
+     - 81.2
    * - ff_cold
      - 0.25
      - 63.2
-     - 29.6
-     - 74.0
+     - 29.5
+     - 73.6
    * - ff_cold
      - 0.35
      - 65.1
-     - 30.1
-     - 74.1
+     - 30.0
+     - 73.7
 
 The loop gain and phase at codes 0 and 15 over the five corners are shown in
 ``doc/loop_gain_codes_0_15.png`` (sign-off run at commit a42bf5f).
