@@ -458,7 +458,7 @@ and 105.5 µA at 105 °C (``signoff sim signoff/isebuf.toml iq --corner tt
 -------------------------------
 
 The iq bench was run with 30 fixed-seed mismatch samples at tt (``make
-mismatch``, ``doc/mismatch.rst``, extracted assembly, commit b14b6b3). Each
+mismatch``, ``doc/mismatch.rst``, extracted assembly, commit 62b8160). Each
 sample is trimmed by the production routine at 27 °C and 1.2 V. The spread
 before and after trim is given below.
 
@@ -470,17 +470,22 @@ before and after trim is given below.
      - range over 30 samples
      - σ
    * - current at code 8, before trim
-     - 92.2 µA to 114.9 µA
-     - 5.95 µA
+     - 94.1 µA to 113.7 µA
+     - 4.97 µA
    * - held current after trim
-     - 97.6 µA to 102.6 µA
-     - 1.31 µA
+     - 97.7 µA to 102.6 µA
+     - 1.44 µA
    * - chosen code
-     - 0 to 12
-     - 3.37
+     - 0 to 11
+     - 2.51
    * - estimate error
-     - −2.25 µA to +2.62 µA
-     - 1.19 µA
+     - −2.56 µA to +1.93 µA
+     - 1.25 µA
+
+The record before the enable cell (commit b14b6b3) gave σ 5.95 µA at
+code 8. The extracted devices are numbered afresh when cells are added, so
+a sample draws other mismatch for the same device, and the two records are
+two draws of 30 samples.
 
 8. Offset
 ---------
@@ -842,8 +847,8 @@ at tt, ss_hot, ff_hot and ff_cold and missed at ss_cold (−58.9 dB). The
 figure there follows the curvature of the static transfer curve from the DC
 sweep, and a polynomial fit in place of the spline gives the same value.
 
-Outside CI, ``make agreement`` (``doc/agreement.rst``, commit b14b6b3 with
-the mismatch record not yet committed) moves the area of Cc by ±10 % in the
+Outside CI, ``make agreement`` (``doc/agreement.rst``, commit e25deaa)
+moves the area of Cc by ±10 % in the
 schematic and layout of copies and reruns the model bench at tt and ff_cold.
 
 .. list-table::
@@ -854,17 +859,18 @@ schematic and layout of copies and reruns the model bench at tt and ff_cold.
      - tt (%)
      - ff_cold (%)
    * - default Cc
-     - 3.56
-     - 3.84
+     - 3.62
+     - 3.95
    * - Cc + 10 %
-     - 3.55
-     - 3.15
+     - 3.61
+     - 3.20
    * - Cc − 10 %
-     - 4.52
-     - 13.33
+     - 4.64
+     - 17.95
 
 The case with Cc 10 % smaller at ff_cold misses the 10 % agreement. There
-the transistors settle in 29.7 ns and the model in 25.9 ns. The loop's step
+the transistors settle in 29.5 ns and the model in 24.4 ns (13.33 % in
+the record before the enable cell, commit b14b6b3). The loop's step
 has a slow low-level tail that two poles and a zero do not reproduce, and
 other fit weights and starting points did not close the gap. The
 specification's row is taken on the design as drawn, where it is met at

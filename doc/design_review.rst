@@ -130,8 +130,9 @@ The runs are named as follows.
      - Done. The model bench fits the model at every corner from the
        assembled extraction. Sign-off run: agreement 2.5 % to 3.8 %, code
        8 margin 72.3° or more. Outside CI (``make agreement``) Cc was moved
-       by ±10 % in copies: 3.2 % to 4.5 % at tt and ff_cold, except Cc
-       −10 % at ff_cold, which misses with 13.3 %, because the step's slow
+       by ±10 % in copies: 3.2 % to 4.6 % at tt and ff_cold, except Cc
+       −10 % at ff_cold, which misses with 17.95 % (13.3 % before the
+       enable cell), because the step's slow
        low-level tail is beyond two poles and a zero. It is kept as a
        listed miss in ``doc/agreement.rst``. The planted fault
        comp_zero_resistor_shorted moves the model's margin to 46.5° to
@@ -222,8 +223,8 @@ The runs are named as follows.
        −10 °C and 105 °C (``--at``, commit 5aee701), holds 95.6 µA to
        111.0 µA in all twelve cases, with the codes picked at 27 °C and
        1.2 V. The crossing table adds the passive crossings. Mismatch at tt
-       (30 samples, assembled extraction): 92.2 µA to 114.9 µA before
-       trim and 97.6 µA to 102.6 µA after.
+       (30 samples, assembled extraction with the enable cell): 94.1 µA to
+       113.7 µA before trim and 97.7 µA to 102.6 µA after.
    * - F3
      - The start-up row passes with the replica loop dead.
      - serious
@@ -482,11 +483,11 @@ first two are mended, and the others are not.
   so it must follow any change to the output cell.
 * Extraction puts 17.6 fF on bforce and 25 fF to 30 fF on ngate and pgate
   inside the leaves, against estimates of 2 fF to 8 fF. The replica margin
-  at ff_cold, code 0 is 60.6° in the sign-off run, the lowest margin of the
-  design.
-* The model's agreement misses with Cc 10 % smaller at ff_cold (13.3 %,
+  at ff_cold, code 0 is 60.6° in the sign-off run and 59.9° in the
+  power-down run, the lowest margin of the design.
+* The model's agreement misses with Cc 10 % smaller at ff_cold (17.95 %,
   ``doc/agreement.rst``), outside the locked corners and the drawn Cc.
-* Three stretch rows are missed in the sign-off run and gate nothing: the
-  untrimmed current at code 8 (117.6 µA at ff_hot), PSRR at 1 MHz (29.1 dB
-  at ff_hot, below 30 dB at tt and ss_hot too) and the model's THD
-  (−59.0 dB at ss_cold).
+* Three stretch rows are missed in the power-down run and gate nothing:
+  the untrimmed current at code 8 (118.3 µA at ff_hot), PSRR at 1 MHz
+  (29.0 dB at ff_hot, below 30 dB at tt and ss_hot too) and the model's
+  THD (−58.9 dB at ss_cold).
