@@ -458,7 +458,7 @@ and 105.5 µA at 105 °C (``signoff sim signoff/isebuf.toml iq --corner tt
 -------------------------------
 
 The iq bench was run with 30 fixed-seed mismatch samples at tt (``make
-mismatch``, ``doc/mismatch.rst``, extracted assembly, commit 62b8160). Each
+mismatch``, ``doc/mismatch.rst``, extracted assembly, commit 5fb7f83). Each
 sample is trimmed by the production routine at 27 °C and 1.2 V. The spread
 before and after trim is given below.
 
@@ -847,7 +847,7 @@ at tt, ss_hot, ff_hot and ff_cold and missed at ss_cold (−58.9 dB). The
 figure there follows the curvature of the static transfer curve from the DC
 sweep, and a polynomial fit in place of the spline gives the same value.
 
-Outside CI, ``make agreement`` (``doc/agreement.rst``, commit e25deaa)
+Outside CI, ``make agreement`` (``doc/agreement.rst``, commit 62b8160)
 moves the area of Cc by ±10 % in the
 schematic and layout of copies and reruns the model bench at tt and ff_cold.
 
