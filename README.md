@@ -73,7 +73,7 @@ passives. The worst corner is named beside each figure.
 | phase margin, every code | ≥ 55° | 69.0° | ff_hot, code 0 | met, extracted |
 | trimmed output quiescent current | 85 to 115 µA | 95.5 µA to 111.6 µA | ss_cold, ff_hot | met, extracted |
 | quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 118.3 µA | ff_hot | missed, extracted |
-| input offset, mean ± 3σ of 30 samples | within ±9 mV | SCHEM_OFFSET | tt | met, schematic (`--schematic`, same commit) |
+| input offset, mean ± 3σ of 30 samples | within ±9 mV | +4.17 mV | tt | met, schematic (`--schematic`, same circuit, commit e963027) |
 | input offset, mean ± 3σ of 30 samples | within ±9 mV | −3.17 mV | tt | met, extracted |
 | 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 64.1 ns | ss_hot | met, extracted |
 | lowest output-device current in the step | ≥ 10 µA | 40.5 µA | ss_cold | met, extracted |
@@ -97,8 +97,8 @@ Four planted faults are caught. In the same run `replica_inputs_swapped`
 fails the start-up row, `comp_zero_resistor_shorted` (Rz shorted in
 schematic and layout) fails the model's phase margin row, and
 `x_clamp_wrong_polarity` (the X clamp's gate on off in place of on, in
-schematic and layout) fails the power-down supply row, and
-`battery_link_missing` fails LVS in the battery's configuration. The
+schematic and layout) fails the power-down supply row. The fourth,
+`battery_link_missing`, fails LVS in the battery's configuration. The
 crossing corners, the loop gain against input level, the trim spread with
 mismatch and the model agreement with Cc moved are in `doc/crossings.rst`,
 `doc/levels.rst`, `doc/mismatch.rst` and `doc/agreement.rst`. The design
