@@ -160,18 +160,7 @@ pull-up is now 0.15u/20u (0.29 µA at tt), which the detector's 2 µA copy of
 the bias still overrides at every corner, and the trim constant was taken
 again with it.
 
-16. Power-down bench blind to a floating X
-------------------------------------------
-
-The first power-down bench held en low from the start of the run. The
-operating point then found X near vdd through the leakage of the off pMOS
-sources, so a copy with the X clamp driven from off (MCX off in the safe
-state) still read 0.21 µA at tt and passed. A part is switched off from
-operation, when Cb pulls a floating X down with Y and Moutp conducts. The
-bench now runs the buffer enabled for 5 µs and drops en, and the same copy
-reads 1150 µA at ff_hot and fails the supply row at two corners.
-
-17. Small vias in the assembly's enable routes
+16. Small vias in the assembly's enable routes
 ----------------------------------------------
 
 The first drawing of the en, on and off routes used 0.3 µm square Via3 to
@@ -179,7 +168,7 @@ Via4 stacks where a wire changes from Metal3 to Metal5. The Metal4 pad of
 such a stack is 0.09 µm², under the 0.144 µm² minimum (M4.d), and the
 kit's DRC found three. Those stacks are now 0.5 µm by 0.3 µm.
 
-18. Clamp devices too small for the generator's vias
+17. Clamp devices too small for the generator's vias
 ----------------------------------------------------
 
 The kit generator's drain and source vias on a 0.5 µm wide device come
