@@ -944,7 +944,8 @@ The power-down figures are listed below, from the sign-off run at commit
 a42bf5f, extracted. The supply current with en low is the highest over the
 output held at 0.05 V, 0.25 V and 0.35 V, 5 µs to 20 µs after en falls
 from normal operation, and the output leakage is the pin current with the
-output forced to 0.05 V and 0.35 V. The current in R is taken from its drop
+output forced to 0.05 V and 0.35 V. The bench then repeats both with en
+low from the start of the run, and each row takes the higher of the two. The current in R is taken from its drop
 at the nominal 200 kΩ. Wake-up is timed from en rising, 20 µs after the
 supply, until the output stays within 0.1 % of its 0.25 V and I(vddo)
 within 2 %, with the final state checked as in the start-up row.
