@@ -940,15 +940,17 @@ signoff/isebuf_open.toml`` at commits b9b6bf0 and e963027). Against the
 sign-off run at commit c3b1f8f, the worst unity-gain frequency moved from
 17.97 MHz to 17.95 MHz and the worst phase margin from 69.2° to 69.0°.
 
-The power-down figures are listed below, from the sign-off run at commit
-a42bf5f, extracted. The supply current with en low is the highest over the
-output held at 0.05 V, 0.25 V and 0.35 V, 5 µs to 20 µs after en falls
-from normal operation, and the output leakage is the pin current with the
-output forced to 0.05 V and 0.35 V. The bench then repeats both with en
-low from the start of the run, and each row takes the higher of the two. The current in R is taken from its drop
-at the nominal 200 kΩ. Wake-up is timed from en rising, 20 µs after the
-supply, until the output stays within 0.1 % of its 0.25 V and I(vddo)
-within 2 %, with the final state checked as in the start-up row.
+The power-down figures are listed below, extracted. The power-down rows are
+from the sign-off run of CI at commit 40d427f and the others from the
+sign-off run at commit a42bf5f, whose figures the later run repeats. The
+supply current with en low is the highest over the output held at 0.05 V,
+0.25 V and 0.35 V, 5 µs to 20 µs after en falls from normal operation, and
+the output leakage is the pin current with the output forced to 0.05 V and
+0.35 V. The bench then repeats both with en low from the start of the run,
+and each row takes the higher of the two. The current in R is taken from
+its drop at the nominal 200 kΩ. Wake-up is timed from en rising, 20 µs
+after the supply, until the output stays within 0.1 % of its 0.25 V and
+I(vddo) within 2 %, with the final state checked as in the start-up row.
 
 .. list-table::
    :header-rows: 1
@@ -1093,11 +1095,11 @@ above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2
 
 CI (``.ci/run``) installs the Python packages, builds every netlist and
 layout from source, runs the tests and the rule script, and runs ``signoff
-run`` on every configuration in ``signoff/``. On a clean clone of commit 7c30bce
-with an empty HOME it took 275 s on this machine, with 164 tests passed, no
-rule broken in the 7 drawn cells and SIGNOFF PASS from all 8 configurations.
-Four planted faults are applied to copies by the sign-off and must each
-fail a row. The figures below are from the sign-off run at commit a42bf5f.
+run`` on every configuration in ``signoff/``. On a clean clone of commit
+40d427f with an empty HOME it took 497 s on this machine, with 164 tests
+passed, no rule broken in the 8 drawn cells and SIGNOFF PASS from all 9
+configurations. Four planted faults are applied to copies by the sign-off
+and must each fail a row. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -1116,7 +1118,7 @@ fail a row. The figures below are from the sign-off run at commit a42bf5f.
    * - x_clamp_wrong_polarity
      - the X clamp's gate on off in place of on, in the battery's
        schematic and layout
-     - power-down supply row (1150 µA at ff_hot, over 1 µA at two corners)
+     - power-down supply row (6299 µA at ff_hot, over 1 µA at every corner)
    * - battery_link_missing
      - one series link of the R and R' array left out of the layout script
      - LVS of the battery cell

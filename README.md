@@ -57,9 +57,10 @@ extracted layout of the whole amplifier at the five locked corners, and
 `signoff run signoff/isebuf.toml` at commit a42bf5f ends SIGNOFF PASS. Three
 stretch rows are missed and gate nothing: the untrimmed current at code 8 at
 ff_hot, PSRR at 1 MHz at three corners, and the model's THD at ss_cold.
-`signoff/pending`, which CI prints, is empty. The datasheet
-(`doc/datasheet.rst`) gives every figure per corner, schematic and extracted
-side by side.
+`signoff/pending`, which CI prints, is empty. CI on a clean clone of commit
+40d427f took 497 s and repeats these figures, with the power-down bench
+also run with en low from the start. The datasheet (`doc/datasheet.rst`)
+gives every figure per corner, schematic and extracted side by side.
 
 The figures below are from that run, which simulates the extraction of the
 assembled cell `isebuf_open`. The corners are tt; ss at 1.08 V and 105 °C or
