@@ -425,6 +425,20 @@ proc up_to_bias {net x ytop} {
     return $yp
 }
 
+# From a Metal5 line at x across the channel on Metal4, over the battery on
+# Metal5 at height y, and down its right edge to its port
+proc over_battery {net x y xup xdown} {
+    via 4 5 $x $y 0.3 0.3
+    hwire metal4 $y $x $xup
+    via 4 5 $xup $y 0.3 0.3
+    hwire metal5 $y $xup $xdown
+    via 4 5 $xdown $y 0.3 0.3
+    lassign [centre xbattery/$net] xb yb
+    vwire metal4 $xdown $yb $y
+    via 3 4 $xdown $yb 0.3 0.3
+    hwire metal3 $yb $xb $xdown
+}
+
 # enb to the bias cell
 up_to_bias enb $xenb $yenb
 
@@ -436,15 +450,7 @@ via 4 5 $xonrep $yr 0.3 0.3
 vwire metal5 $xonrep $yr $yp
 via 3 5 $xonrep $yp 0.5 0.3
 
-via 4 5 $xon $yon 0.3 0.3
-hwire metal4 $yon $xon $xeast
-via 4 5 $xeast $yon 0.3 0.3
-hwire metal5 $yon $xeast $xondown
-via 4 5 $xondown $yon 0.3 0.3
-lassign [centre xbattery/on] xb yb
-vwire metal4 $xondown $yb $yon
-via 3 4 $xondown $yb 0.3 0.3
-hwire metal3 $yb $xb $xondown
+over_battery on $xon $yon $xeast $xondown
 
 # off to the replica and the battery
 lassign [centre xenable/off] xp yp
@@ -453,15 +459,7 @@ via 3 5 $xoff $yp 0.5 0.3
 lassign [centre xreplica/off] xr yr
 via 4 5 $xoff $yr 0.3 0.3
 vwire metal5 $xoff $yr $yoff
-via 4 5 $xoff $yoff 0.3 0.3
-hwire metal4 $yoff $xoff $xoffup
-via 4 5 $xoffup $yoff 0.3 0.3
-hwire metal5 $yoff $xoffup $xoffdn
-via 4 5 $xoffdn $yoff 0.3 0.3
-lassign [centre xbattery/off] xb yb
-vwire metal4 $xoffdn $yb $yoff
-via 3 4 $xoffdn $yb 0.3 0.3
-hwire metal3 $yb $xb $xoffdn
+over_battery off $xoff $yoff $xoffup $xoffdn
 
 # ry named for the benches
 lassign [patch xbattery/ry] x1 y1 x2 y2
