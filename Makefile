@@ -55,8 +55,10 @@ build/cells:
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/gds_layers.py
+	@command -v magic >/dev/null || { echo "magic is not on the path, so $@ cannot be drawn"; exit 1; }
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
-	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "magic failed on $< (log in build/layout/$*/magic.log)"; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no GDS for $<"; exit 1; }
 	$(PYTHON_EXE) layout/gds_layers.py build/layout/$*/$*.gds $@
 
@@ -73,15 +75,20 @@ $(LEAVES:%=block-%): block-%: $(NETLISTS) layout
 	  $$($(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/$*.toml', 'rb'))['bench']))")
 
 # Follower benches at tt
-# Each bench's rows are shown, and a bench whose rows are missed or not
-# measured stops the target with signoff's own status.
+# Every bench runs and its rows are shown as it ends, stretch rows marked.
+# The verdict line then ends the target with signoff's first non-zero status.
+RUN_OUT   ?= build/run
+SIM_CORES ?=
+
 run: $(NETLISTS) layout
-	@mkdir -p build/run
+	@mkdir -p $(RUN_OUT) && rm -f $(RUN_OUT)/*.log $(RUN_OUT)/*.status
 	@for bench in $(FOLLOWER); do \
-	  signoff sim signoff/isebuf.toml $$bench --corner tt >build/run/$$bench.log 2>&1; status=$$?; \
-	  grep -E '^row |^stretch ' build/run/$$bench.log; \
-	  [ $$status -eq 0 ] || { tail -3 build/run/$$bench.log; exit $$status; }; \
+	  signoff sim signoff/isebuf.toml $$bench --corner tt $(if $(SIM_CORES),-j $(SIM_CORES)) \
+	    --out $(RUN_OUT)/$$bench >$(RUN_OUT)/$$bench.log 2>&1; \
+	  echo $$? >$(RUN_OUT)/$$bench.status; \
+	  $(PYTHON) -m isebuf.runlog rows signoff/isebuf.toml $(RUN_OUT)/$$bench.log; \
 	done
+	@$(PYTHON) -m isebuf.runlog verdict signoff/isebuf.toml $(FOLLOWER:%=$(RUN_OUT)/%.log)
 
 # Records outside CI
 # Crossing corners, loop gain against input level, the trim spread with

@@ -57,10 +57,18 @@ def sweep(header, netlist, folder, name, codes):
             {code: 1e6 * values[f"output_{code}"] for code in codes})
 
 
+def signoff_inputs(bench):
+    """Corner header, netlist and run folder that signoff sim hands to a command bench."""
+    if not all(name in os.environ for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
+        print(f"{bench}.py runs under signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+              f"SIGNOFF_DIR. Run it as:\n  signoff sim signoff/isebuf.toml {bench} --corner tt", file=sys.stderr)
+        sys.exit(2)
+    return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ["SIGNOFF_DIR"]))
+
+
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = signoff_inputs("iq")
 
     # production trim on this process at 27 C and 1.2 V
     trim_header = spice.corner_header(header, temp=27, vdd=1.2)
@@ -86,6 +94,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, trim.TrimError, KeyError) as error:
+    except (spice.SimulationError, trim.TrimError, KeyError, OSError) as error:
         print(f"iq bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -266,9 +266,7 @@ def build(loop_data, transfer, noise, step, iq_a):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = load_iq_bench().signoff_inputs("model")
     loop_data = simulate_loop(header, netlist, folder)
     transfer, noise, step, (rise, fall) = simulate_follower(header, netlist, folder)
     code, iq_a = trimmed_current(header, netlist, folder)

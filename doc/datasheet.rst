@@ -630,9 +630,11 @@ The loop gain and phase at codes 0 and 15 over the five corners are shown in
 -------------------------
 
 The follower steps from 0.15 V to 0.35 V and back through 1 kΩ with 1 ns
-edges. The settling time is the later of the two edges to 0.1 % of the step
-(``doc/follower_step_settling.png``). The peak and lowest currents of the
-output devices over both edges are read at the vddo and vsso pins. The
+edges. The settling time is the later of the two edges to 0.1 % of the step.
+``doc/follower_step_settling.png`` draws the rising and the falling edge at
+every corner, the output above and its error to the final value below, and
+labels each edge with its own settling time. The peak and lowest currents
+of the output devices over both edges are read at the vddo and vsso pins. The
 start-up bench ramps the supply over 1 µs with the bias source switched on
 with it. Start-up ends when the output and I(vddo) have settled and V(x) −
 V(y) has reached the value that V1 − V2 and the trimmed R'/R set. All
@@ -840,9 +842,9 @@ edge of each step, and the agreement is the worse edge.
      - −79.3
 
 The agreement holds within 3.9 % at every corner, against the
-specification's 10 %. The model's phase margin reads −0.9° to +7.4° against
-the transistors' loop, and at ss_cold the fit places p2 and the zero close
-together near 19 MHz, where they nearly cancel. The THD stretch row is met
+specification's 10 %. The model's phase margin less the transistors' runs
+from −0.9° (ff_hot) to +7.4° (tt). At ss_cold the fit places p2 and the zero
+close together near 19 MHz, where they nearly cancel. The THD stretch row is met
 at tt, ss_hot, ff_hot and ff_cold and missed at ss_cold (−58.9 dB). The
 figure there follows the curvature of the static transfer curve from the DC
 sweep, and a polynomial fit in place of the spline gives the same value.

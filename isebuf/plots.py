@@ -4,9 +4,9 @@
 
 import argparse
 import csv
-import json
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,16 +20,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
+ROOT      = Path(__file__).resolve().parents[1]
+GENERATOR = "isebuf/plots.py"
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 CODES   = (0, 15)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# 0.1 % of the 0.2 V step, and where each step starts
-BAND_V      = 0.2e-3
-STEP_TIME_S = 2.0005e-6
-FINAL_AT_S  = 3.99e-6
+# 0.1 % of the 0.2 V step, and each edge of the settle bench: name, start,
+# time of its final value and the figure of its settling time
+BAND_V = 0.2e-3
+EDGES  = (("rising",  2.0005e-6, 3.99e-6, "rise_ns"),
+          ("falling", 4.0005e-6, 5.99e-6, "fall_ns"))
 
 IQ_LIMITS_UA     = (85.0, 115.0)
 OFFSET_LIMIT_MV  = 9.0
@@ -173,18 +177,23 @@ def run_folder(spec, bench, corner, code=None):
     raise PlotError(f"{spec / bench}: no run folder {' or '.join(names)}")
 
 
-def source(run):
-    """Caption naming the run, and its commit where the run records one."""
-    line = f"run {run}, spec/values.csv"
-    report = Path(run) / "report.json"
-    if report.is_file():
-        try:
-            commit = json.loads(report.read_text()).get("commit")
-        except (json.JSONDecodeError, AttributeError):
-            raise PlotError(f"{report}: not a JSON object") from None
-        if commit:
-            line += f", commit {commit}"
-    return line
+def commit(root=ROOT):
+    """Short commit of the work tree, with +changes when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"no commit to name for {root}: {error}") from None
+    if not head:
+        raise PlotError(f"no commit to name for {root}")
+    return head + "+changes" * bool(changes)
+
+
+def source(what):
+    """Caption naming the generator, what it plots and the commit of the work tree."""
+    return f"{GENERATOR}, {what}, plotted at commit {commit()}"
 
 
 # -----------------------------------------------------------------------------
@@ -222,37 +231,48 @@ def loop_gain(run, rows, out):
     for axes in (gain, phase):
         axes.grid(True, which="both", lw=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    return finish(figure, source(run), out / "loop_gain_codes_0_15.png")
+    return finish(figure, source(f"run {run}"), out / "loop_gain_codes_0_15.png")
 
 
 def follower_step(run, rows, out):
     spec = Path(run) / "spec"
-    figure, (wave, error) = plt.subplots(2, 1, figsize=(7.0, 6.0), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(9.0, 6.0), sharex="col", sharey="row")
     for corner in CORNERS:
-        curve = read_columns(run_folder(spec, "settle", corner) / "step.txt", ["time", "v(out)"])
+        folder = run_folder(spec, "settle", corner)
+        curve = read_columns(folder / "step.txt", ["time", "v(out)"])
         time, out_v = curve["time"], curve["v(out)"]
-        if not time[0] < STEP_TIME_S < FINAL_AT_S < time[-1]:
-            raise PlotError(f"{corner}: step.txt does not span the rising step")
-        final = np.interp(FINAL_AT_S, time, out_v)
-        shown = (time > STEP_TIME_S - 20e-9) & (time < STEP_TIME_S + 150e-9)
+        if not time[0] < EDGES[0][1] < EDGES[-1][2] < time[-1]:
+            raise PlotError(f"{corner}: step.txt does not span both edges of the step")
+
+        # each edge against its own settling time, the worse of which is the row
+        edge_ns = read_figures(folder / "run.log", [edge[3] for edge in EDGES])
         settle_ns = value(rows, "settling", corner)
-        label = f"{corner}, {settle_ns:.1f} ns"
-        wave.plot(1e9 * (time[shown] - STEP_TIME_S), out_v[shown], color=COLOURS[corner], lw=1.0,
-                  label=label)
-        error.plot(1e9 * (time[shown] - STEP_TIME_S), 1e3 * (out_v[shown] - final),
-                   color=COLOURS[corner], lw=1.0)
-    for bound in (-BAND_V, BAND_V):
-        error.axhline(1e3 * bound, color="gray", lw=0.8, ls="--")
-    error.set_ylim(-1.0, 1.0)
-    wave.set_ylabel("output (V)")
-    error.set_ylabel("error to final value (mV)")
-    error.set_xlabel("time after the input step (ns)")
-    wave.set_title("Follower step 0.15 V to 0.35 V, 0.1 % band (dashed)", fontsize=10)
-    wave.legend(fontsize=7, loc="lower right", title="corner, settling time", title_fontsize=7)
-    for axes in (wave, error):
-        axes.grid(True, lw=0.3)
+        if not math.isclose(max(edge_ns.values()), settle_ns, abs_tol=0.01):
+            raise PlotError(f"{corner}: run.log gives edges of {edge_ns} ns, values.csv {settle_ns} ns")
+
+        for column, (name, start, final_at, figure_name) in enumerate(EDGES):
+            final = np.interp(final_at, time, out_v)
+            shown = (time > start - 20e-9) & (time < start + 150e-9)
+            axes[0, column].plot(1e9 * (time[shown] - start), out_v[shown], color=COLOURS[corner], lw=1.0,
+                                 label=f"{corner}, {edge_ns[figure_name]:.1f} ns")
+            axes[1, column].plot(1e9 * (time[shown] - start), 1e3 * (out_v[shown] - final),
+                                 color=COLOURS[corner], lw=1.0)
+
+    for column, (name, start, _, _) in enumerate(EDGES):
+        wave, error = axes[:, column]
+        for bound in (-BAND_V, BAND_V):
+            error.axhline(1e3 * bound, color="gray", lw=0.8, ls="--")
+        wave.set_title(f"{name} edge at {1e6 * start:.0f} us", fontsize=9)
+        wave.legend(fontsize=7, loc="center right", title="corner, settling time", title_fontsize=7)
+        error.set_xlabel("time after the input edge (ns)")
+        for one in (wave, error):
+            one.grid(True, lw=0.3)
+    axes[1, 0].set_ylim(-1.0, 1.0)
+    axes[0, 0].set_ylabel("output (V)")
+    axes[1, 0].set_ylabel("error to final value (mV)")
+    figure.suptitle("Follower step 0.15 V to 0.35 V and back, 0.1 % band (dashed)", fontsize=10)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    return finish(figure, source(run), out / "follower_step_settling.png")
+    return finish(figure, source(f"run {run}"), out / "follower_step_settling.png")
 
 
 def quiescent_current(run, rows, out):
@@ -278,7 +298,7 @@ def quiescent_current(run, rows, out):
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(True, lw=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return finish(figure, source(run), out / "quiescent_current_trim_codes.png")
+    return finish(figure, source(f"run {run}"), out / "quiescent_current_trim_codes.png")
 
 
 def offset_histogram(run, out):
@@ -303,7 +323,7 @@ def offset_histogram(run, out):
                    f"{bounds[1]:.2f} mV, limit (solid) {OFFSET_LIMIT_MV:g} mV", fontsize=9)
     axes.grid(True, lw=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return finish(figure, source(run), out / "offset_histogram.png")
+    return finish(figure, source(f"run {run}"), out / "offset_histogram.png")
 
 
 def layout_view(gds, cell, out):
@@ -337,7 +357,7 @@ def layout_view(gds, cell, out):
     axes.set_title(f"{cell}, {box.width():.1f} um by {box.height():.1f} um", fontsize=10)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return finish(figure, f"layout {gds}", out / f"layout_{cell}.png")
+    return finish(figure, source(f"layout {gds}"), out / f"layout_{cell}.png")
 
 
 # -----------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 # test_plots.py    readers of the datasheet plot script
 # -----------------------------------------------------------------------------
 
-import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -151,13 +151,38 @@ def test_run_folder_names(tmp_path):
         plots.run_folder(tmp_path, "openloop", "tt", 15)
 
 
-def test_source_names_run_and_commit(tmp_path):
-    assert plots.source(tmp_path) == f"run {tmp_path}, spec/values.csv"
-    write(tmp_path / "report.json", json.dumps({"commit": "937ffef"}))
-    assert plots.source(tmp_path).endswith("commit 937ffef")
-    write(tmp_path / "report.json", "{cut")
-    with pytest.raises(plots.PlotError):
-        plots.source(tmp_path)
+# -----------------------------------------------------------------------------
+# Generator and commit
+# -----------------------------------------------------------------------------
+
+def git(folder, *words):
+    command = ["git", "-C", str(folder), "-c", "user.name=isebuf", "-c", "user.email=isebuf@localhost", *words]
+    return subprocess.run(command, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_commit_clean_and_changed(tmp_path):
+    git(tmp_path, "init", "-q")
+    write(tmp_path / "deck.sp", "* deck\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "deck")
+    head = git(tmp_path, "rev-parse", "--short", "HEAD")
+    assert plots.commit(tmp_path) == head
+
+    # untracked files leave the tree clean, a changed tracked file does not
+    write(tmp_path / "notes.txt", "scratch\n")
+    assert plots.commit(tmp_path) == head
+    write(tmp_path / "deck.sp", "* deck, changed\n")
+    assert plots.commit(tmp_path) == head + "+changes"
+
+
+def test_commit_outside_a_repository(tmp_path):
+    with pytest.raises(plots.PlotError, match="no commit"):
+        plots.commit(tmp_path)
+
+
+def test_source_names_generator_and_commit():
+    caption = plots.source("run build/signoff/isebuf")
+    assert caption == f"isebuf/plots.py, run build/signoff/isebuf, plotted at commit {plots.commit()}"
 
 
 # -----------------------------------------------------------------------------
@@ -178,9 +203,10 @@ def small_run(folder):
             lines = [f"{f:e} {60 - 20 * math.log10(f / 1e3 + 1):e} {-90.0:e}" for f in frequency]
             write(folder / f"spec/openloop/{corner}_code_{code}/loop.txt",
                   "frequency loop_db loop_deg\n" + "\n".join(lines) + "\n")
-        output = np.where(time < 2e-6, 0.15, 0.35)
+        output = np.where((time >= 2e-6) & (time < 4e-6), 0.35, 0.15)
         write(folder / f"spec/settle/{corner}/step.txt",
               "time v(out)\n" + "\n".join(f"{t:e} {v:e}" for t, v in zip(time, output)) + "\n")
+        write(folder / f"spec/settle/{corner}/run.log", "rise_ns = 4.8e+01\nfall_ns = 5.0e+01\n")
         write(folder / f"spec/iq/{corner}/codes.csv", codes_text().replace("93.0000", "99.0000"))
         write(folder / f"spec/iq/{corner}/command.log", "code = 4\niq_ua = 99.0\n")
     write(folder / "spec/values.csv", "\n".join(values) + "\n")
@@ -188,15 +214,53 @@ def small_run(folder):
         sample(folder / "spec/offset", number, f"offset_mv = {number - 1.5:e}\n")
 
 
-def test_script_writes_every_plot(tmp_path):
+def test_script_writes_every_plot(tmp_path, monkeypatch):
     small_run(tmp_path / "run")
     gds = ROOT / "tests/cases/rules/clean.gds.txt"
+    drawn = {}
+    finish = plots.finish
+
+    def keep(figure, caption, path):
+        drawn[path.name] = (caption, [len(axes.lines) for axes in figure.axes])
+        return finish(figure, caption, path)
+
+    monkeypatch.setattr(plots, "finish", keep)
     status = plots.main([str(tmp_path / "run"), "--cell", "clean", "--gds", str(gds),
                          "--out", str(tmp_path / "doc")])
     assert status == 0
     names = sorted(path.name for path in (tmp_path / "doc").glob("*.png"))
     assert names == ["follower_step_settling.png", "layout_clean.png", "loop_gain_codes_0_15.png",
                      "offset_histogram.png", "quiescent_current_trim_codes.png"]
+
+    # every figure names its generator and commit
+    assert sorted(drawn) == names
+    for caption, _ in drawn.values():
+        assert caption.startswith("isebuf/plots.py, ")
+        assert caption.endswith(f", plotted at commit {plots.commit()}")
+
+    # rising and falling edge, each a waveform and an error panel
+    corners = len(plots.CORNERS)
+    assert drawn["follower_step_settling.png"][1] == [corners, corners, corners + 2, corners + 2]
+
+
+def test_step_needs_both_edges(tmp_path, capsys):
+    small_run(tmp_path / "run")
+    step = tmp_path / "run/spec/settle/ss_hot/step.txt"
+    lines = step.read_text().splitlines()
+    step.write_text("\n".join(line for line in lines if not line[0].isdigit() or float(line.split()[0]) < 3.5e-6))
+    assert plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "doc")]) == 1
+    assert "ss_hot: step.txt does not span both edges" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, words", [
+    ("rise_ns = 4.8e+01\nfall_ns = 6.0e+01\n", "values.csv 50.0 ns"),
+    ("rise_ns = 4.8e+01\n", "no value for fall_ns"),
+])
+def test_step_edges_agree_with_the_row(tmp_path, capsys, text, words):
+    small_run(tmp_path / "run")
+    write(tmp_path / "run/spec/settle/tt/run.log", text)
+    assert plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "doc")]) == 1
+    assert words in capsys.readouterr().err
 
 
 def test_script_fails_on_a_missing_file(tmp_path, capsys):
