@@ -16,7 +16,7 @@ NETLISTS := $(LEAFNETS) build/cells/isebuf_open.spice
 LEAVES   := $(patsubst signoff/%.toml,%,$(wildcard signoff/isebuf_*.toml))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_*.tcl))
 
-.PHONY: all run check test rules plots signoff blocks layout crossings levels mismatch agreement diagnostics clean $(LEAVES:%=block-%)
+.PHONY: all run check test rules plots signoff blocks layout crossings levels mismatch agreement headroom diagnostics clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
 FOLLOWER := function openloop settle offset supply psrr replica startup iq powerdown shared
@@ -97,9 +97,17 @@ run: $(NETLISTS) layout
 crossings levels mismatch agreement: $(NETLISTS) layout
 	$(PYTHON) -m isebuf.records $@
 
+# Headroom record on the schematic
+# Every MOS device at ss_cold and ff_hot, into doc/headroom.rst. Only the
+# netlists are needed, so no layout is drawn.
+HEADROOM_OUT ?= build/headroom
+
+headroom: $(NETLISTS)
+	$(PYTHON) -m isebuf.records headroom --out $(HEADROOM_OUT)
+
 # Review diagnostics on the schematic
 diagnostics: $(NETLISTS)
-	@for bench in balance switches replica_step pins; do \
+	@for bench in balance switches replica_step pins settle_ends; do \
 	  signoff sim benches/diagnostics.toml $$bench --schematic || exit 1; \
 	done
 

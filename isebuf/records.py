@@ -9,8 +9,11 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
+
+from isebuf import headroom as margins
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ROOT / "benches/crossings/corners.toml"
@@ -28,6 +31,9 @@ AGREEMENT_CASES = [("default", None), ("Cc +10 %", 1.1), ("Cc -10 %", 0.9)]
 AGREEMENT_FIGURES = ["settle_error_pct", "rise_ns", "fall_ns", "model_rise_ns", "model_fall_ns",
                      "loop_pm_deg", "model_pm_deg"]
 
+# Saturation margins at the supply corners, on the schematic
+HEADROOM_CORNERS = ["ss_cold", "ff_hot"]
+
 
 class RecordError(RuntimeError):
     pass
@@ -37,9 +43,13 @@ class RecordError(RuntimeError):
 # signoff runs
 # -----------------------------------------------------------------------------
 
-def simulate(config, benches, corners, at=None, samples=None, out=None):
+def simulate(config, benches, corners, at=None, samples=None, out=None, schematic=False, cores=None):
     """One signoff sim run; returns its exit status, output and spec folder."""
     command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners)]
+    if schematic:
+        command.append("--schematic")
+    if cores:
+        command += ["-j", str(cores)]
     for setting in at or []:
         command += ["--at", setting]
     if samples:
@@ -311,10 +321,112 @@ def agreement(output):
                           [10, 8, 16, 16, 10, 10, 10]))
 
 
+# -----------------------------------------------------------------------------
+# Headroom
+# -----------------------------------------------------------------------------
+
+def simple_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule]) + "\n"
+
+
+def corner_words(corner):
+    """Process, supply, temperature and passives of a locked corner."""
+    locked = tomllib.loads((ROOT / "signoff/isebuf.limits.toml").read_text())["corner"]
+    found = [entry for entry in locked if entry["name"] == corner]
+    if len(found) != 1:
+        raise RecordError(f"corner {corner} is not in the locked corners")
+    entry = found[0]
+    passives = f", {entry['res']} passives" if "res" in entry else ""
+    return f"{entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C{passives}", entry
+
+
+def margin_list(rows):
+    """Devices out of saturation, each with its inputs and worst margin."""
+    failing = margins.out_of_saturation(rows)
+    levels = {row.input_v for row in rows}
+    named = []
+    for device in dict.fromkeys(row.device for row in failing):
+        own = [row for row in failing if row.device == device]
+        inputs = sorted(row.input_v for row in own)
+        if set(inputs) == levels:
+            where = "every input"
+        else:
+            where = " and ".join(f"{level:g} V" for level in inputs)
+        named.append(f"{device} at {where} ({min(row.margin_mv for row in own):.1f} mV)")
+    return named
+
+
+def sentence_list(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def headroom(output, out):
+    status, text, spec = simulate("benches/headroom.toml", ["headroom"], HEADROOM_CORNERS, out=out,
+                                  schematic=True, cores=2)
+    if status:
+        raise RecordError(f"the headroom bench failed (signoff sim exit {status}):\n{text[-2000:]}")
+    found = {corner: margins.read_rows(spec / "headroom" / corner / "headroom.csv") for corner in HEADROOM_CORNERS}
+
+    levels = sorted({row.input_v for rows in found.values() for row in rows})
+    summary = []
+    sections = []
+    for number, corner in enumerate(HEADROOM_CORNERS, 3):
+        words, entry = corner_words(corner)
+        rows = found[corner]
+        named = margin_list(rows)
+        if named:
+            summary.append(f"At {corner} ({words}) {len(named)} analog devices are out of saturation, "
+                           f"with their least margin: {sentence_list(named)}.")
+        else:
+            summary.append(f"At {corner} ({words}) every analog device is saturated at every input.")
+
+        heading = f"{number}. {corner}, {entry['vdd']:.2f} V"
+        parts = [heading, "-" * len(heading), ""]
+        for index, level in enumerate(levels, 1):
+            title = f"{number}.{index} Input {level:g} V"
+            table = [[row.device, row.type, row.role, f"{row.id_ua:.3g}", f"{1000 * row.vds_v:.1f}",
+                      f"{1000 * row.vdsat_v:.1f}", f"{row.margin_mv:.1f}"]
+                     for row in margins.worst_first(row for row in rows if row.input_v == level)]
+            parts += [title, "~" * len(title), "",
+                      textwrap.fill(f"The devices at {corner} with the input at {level:g} V are listed below, "
+                                    "smallest margin first.", 78), "",
+                      simple_table(["device", "type", "role", "I_D (uA)", "V_DS (mV)", "V_DSsat (mV)",
+                                    "margin (mV)"], table)]
+        sections.append("\n".join(parts))
+
+    params = corner_words(HEADROOM_CORNERS[0])[1]["params"]
+    load = (f"{params['cload'] * 1e12:g} pF in parallel with {params['rload'] / 1e3:g} kOhm returned to "
+            f"{params['vload']:g} V")
+    rules = [["diode", "gate on the drain net (the source net for a device that conducts in reverse)"],
+             ["switch", f"gate within {1000 * margins.RAIL_V:g} mV of vss or vdd"],
+             ["off", f"drain current below {margins.OFF_A * 1e9:g} nA"],
+             ["analog", "every other device, which must be saturated"]]
+    method = [
+        "The headroom bench (benches/headroom.py) finds every MOS device below the instance of isebuf_open "
+        "in the schematic netlist and reads its operating point with the follower's input at "
+        f"{sentence_list([f'{level:g} V' for level in levels])}, at code 8 with en high and the load of the "
+        f"sign-off fixture ({load}). The run is ``signoff sim benches/headroom.toml headroom --schematic "
+        f"--corner {','.join(HEADROOM_CORNERS)}``. Devices are named by their path below isebuf_open.",
+        "V_DS and V_DSsat are the PSP103 model's own operating-point values vds and vdss, the latter being "
+        "the drain saturation voltage at the actual bias. Both are taken in the direction in which the "
+        "device conducts, so a pMOS reads V_SD and V_SDsat. The margin is V_DS - V_DSsat, and a device "
+        "with a negative margin is out of saturation.",
+        "Each device takes the first role below whose rule it meets. Only analog devices are judged."]
+    fill = lambda paragraphs: "\n\n".join(textwrap.fill(text, 78) for text in paragraphs) + "\n\n"
+    document(output, "isebuf headroom at the supply corners", "saturation margin of every MOS device",
+             "1. Method\n---------\n\n" + fill(method) + simple_table(["role", "rule"], rules) + "\n"
+             "2. Devices out of saturation\n----------------------------\n\n" + fill(summary)
+             + "\n".join(sections))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="crossing, input-level, mismatch and model agreement records")
-    parser.add_argument("record", choices=["crossings", "levels", "mismatch", "agreement"])
+    parser = argparse.ArgumentParser(description="crossing, input-level, mismatch, agreement and headroom records")
+    parser.add_argument("record", choices=["crossings", "levels", "mismatch", "agreement", "headroom"])
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--out", default="build/headroom", help="signoff run folder of the headroom record")
     arguments = parser.parse_args()
     output = ROOT / "doc" / f"{arguments.record}.rst"
     try:
@@ -324,6 +436,8 @@ def main():
             levels(output)
         elif arguments.record == "agreement":
             agreement(output)
+        elif arguments.record == "headroom":
+            headroom(output, arguments.out)
         else:
             mismatch(output, arguments.samples)
     except (RecordError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError, shutil.Error) as error:
