@@ -10,11 +10,11 @@ isebuf_output.sch    class-AB output pair and replica diodes
 T {Moutp: about 100 uA quiescent at VSG = 0.46 V.
 L = 0.4 um keeps |Vth| near 0.37 V (halo).
 Ten 8 um fingers. M1 is an eleventh finger, 1:10.} 470 -430 0 0 0.2 0.2 {layer=13}
-T {Moutn: about 100 uA quiescent at VGS = 0.38 V.
-Ten 2.8 um fingers, L = 0.6 um. Narrow enough to lift Y
-near 0.29 V at ff, 105 C, so the first-stage mirror and
-the Ir sinks stay saturated; wide enough that Y leaves
-the input pair its VSD at inp = 0.05 V, ss, 105 C.
+T {Moutn: about 100 uA quiescent at VGS = 0.40 V.
+Ten 2.0 um fingers, L = 0.6 um. Narrow enough to lift Y
+near the fold sink and Y-side cascode floors at ff, 105 C
+(0.16 V + 0.15 V); wide enough to leave V_AB 0.1 V at
+ss, -10 C, so the battery charges fast at wake-up.
 M2 is an eleventh finger, 1:10.
 Body on vss, source on vsso (separate pin).} 470 -130 0 0 0.2 0.2 {layer=13}
 T {M1 and M2 sit beside the fingers they copy.
@@ -46,7 +46,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -180 0 0 {name=Moutn
 l=0.6u
-w=28u
+w=20u
 ng=10
 m=1
 model=sg13_lv_nmos
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=M2
 l=0.6u
-w=2.8u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# isebuf_input.tcl    input pair, tail and cascoded mirror
+# isebuf_input.tcl    folded-cascode input stage with its biases
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
@@ -10,65 +10,114 @@ load isebuf_input
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# Rows from the bottom: Ml mirror, Mc cascodes, then the pMOS row with the
-# pair between the tail units. Channels under each row hold its source and
-# drain tracks, plus the gate track of the row below.
+# Rows from the bottom: the Rp and Rv strips, two nMOS rows holding the fold
+# sinks with Mcn and the cascodes beside them, the pMOS load beside the other
+# half of Mcn, then the pair between the tail units. Channels under each row
+# hold its source and drain tracks, plus the gate tracks of the row below.
+# Substrate tie strips run under the lower nMOS row and under the upper half
+# of Mcn.
 
-set gap         0.62
-set tailspan    [span $pmos 1 2]
-set pairspan    [expr {8 * [span $pmos 2 1] + 2 * [span $pmos 1 1]}]
-set cascodespan [expr {4 * [span $nmos 2 0.5] + 2 * [span $nmos 1 0.5] + 5 * $gap}]
-set mirrorspan  [expr {4 * [span $nmos 2 1] + 2 * [span $nmos 1 1] + 5 * $gap}]
-set left        3.0
-set right       [expr {$left + 4 * $tailspan + $pairspan}]
-set centre      [expr {$left + 2 * $tailspan + $pairspan / 2.0}]
+set gap      0.62
+set left     3.0
+set right    [expr {$left + 5 * [span $pmos 1 2] + 2 * [span $pmos 1 1] \
+                    + 2 * [span $pmos 2 1] + 3 * [span $pmos 4 1]}]
+set xcap     [expr {$left + 3 * [span $nmos 2 2] + [span $nmos 4 2] + 4 * $gap}]
+set xcascode [expr {$right - 2 * [span $nmos 1 1] - 2 * [span $nmos 2 1] \
+                    - [span $nmos 4 1] - 4 * $gap}]
 
-set ytie   0.0
-set yres   1.2
-track vss_d 3.0
-track s2_d  [expr {3.0 + $pitch}]
-track s1_d  [expr {3.0 + 2 * $pitch}]
-set yml    [expr {$level(s1_d) + 0.3}]
-track g1    [expr {$yml + [crest $nmos 6] + 0.8}]
-track vss_c [expr {$level(g1) + $pitch}]
-track s2_c  [expr {$level(g1) + 2 * $pitch}]
-track s1_c  [expr {$level(g1) + 3 * $pitch}]
-track y_c   [expr {$level(g1) + 4 * $pitch}]
-set ymc    [expr {$level(y_c) + 0.3}]
-set ytie2  [expr {$ymc + [crest $nmos 8] + 0.6}]
-track d1    [expr {$ytie2 + 0.9}]
-track y_b   [expr {$level(d1) + $pitch}]
-track tail  [expr {$level(d1) + 2 * $pitch}]
-track vdd   [expr {$level(d1) + 3 * $pitch}]
-set yp     [expr {$level(vdd) + 0.75}]
-track inp   [expr {$yp + [crest $pmos 10] + 0.8}]
-track inn   [expr {$level(inp) + $pitch}]
-track pbias [expr {max($level(inp) + 2 * $pitch, $yp + [crest $pmos 20] + 0.8)}]
-set ywell  [expr {$level(pbias) + 0.9}]
+set yres  0.0
+set ytie  7.6
+track vss_a  [expr {$ytie + 1.0}]
+track f1_a   [expr {$level(vss_a) + $pitch}]
+track fold_a [expr {$level(vss_a) + 2 * $pitch}]
+track pcas_a [expr {$level(vss_a) + 3 * $pitch}]
+track psw_a  [expr {$level(vss_a) + 4 * $pitch}]
+set yn2   [expr {$level(psw_a) + 0.3}]
+track nsg_b  [expr {$yn2 + [crest $nmos 10] + 0.8}]
+track ncas_b [expr {$level(nsg_b) + $pitch}]
+track on_b   [expr {$level(nsg_b) + 2 * $pitch}]
+track vss_b  [expr {$level(nsg_b) + 3 * $pitch}]
+track f1_b   [expr {$level(nsg_b) + 4 * $pitch}]
+track fold_b [expr {$level(nsg_b) + 5 * $pitch}]
+track gp_b   [expr {$level(nsg_b) + 6 * $pitch}]
+track y_b    [expr {$level(nsg_b) + 7 * $pitch}]
+set yn1   [expr {$level(y_b) + 0.3}]
+track nsg_c  [expr {$yn1 + [crest $nmos 10] + 0.8}]
+track ncas_c [expr {$level(nsg_c) + $pitch}]
+set ytie2 [expr {$level(ncas_c) + 0.55}]
+track vdd_c  [expr {$ytie2 + 0.95}]
+track p1_c   [expr {$level(vdd_c) + $pitch}]
+track p2_c   [expr {$level(vdd_c) + 2 * $pitch}]
+track gp_c   [expr {$level(vdd_c) + 3 * $pitch}]
+track y_c    [expr {$level(vdd_c) + 4 * $pitch}]
+track pr_c   [expr {$level(vdd_c) + 5 * $pitch}]
+track pcas_c [expr {$level(vdd_c) + 6 * $pitch}]
+set yload [expr {$level(pcas_c) + 0.75}]
+track gp_d   [expr {$yload + [crest $pmos 10] + 0.8}]
+track pcas_d [expr {$level(gp_d) + $pitch}]
+track on     [expr {$level(gp_d) + 2 * $pitch}]
+track ncas_d [expr {$level(gp_d) + 3 * $pitch}]
+track tail   [expr {$level(gp_d) + 4 * $pitch}]
+track f1_d   [expr {$level(gp_d) + 5 * $pitch}]
+track fold_d [expr {$level(gp_d) + 6 * $pitch}]
+track vdd    [expr {$level(gp_d) + 7 * $pitch}]
+set yp    [expr {$level(vdd) + 0.75}]
+track inp    [expr {$yp + [crest $pmos 10] + 0.8}]
+track inn    [expr {$level(inp) + $pitch}]
+track pbias  [expr {max($level(inp) + 2 * $pitch, $yp + [crest $pmos 20] + 0.8)}]
+set ywell [expr {$level(pbias) + 0.9}]
+
+# Metal4 columns
+set xcolumn(vss)  1.0
+set xcolumn(vdd)  2.0
+set xcolumn(pr)   2.7
+set xcolumn(pcas) 26.9
+set xcolumn(gp)   27.9
+set xcolumn(f1)   28.9
+set xcolumn(fold) 29.9
+set xcolumn(on)   45.0
+set xcolumn(y)    [expr {$right + 0.8}]
 
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
 
-# Tail units around the pair, pair interleaved ABBA with dummies
-# The tail units keep their single 20 um finger, because the model's narrow
-# width shift moves a split finger's current by more than 10 %.
+# Tail units and Mvb around the pair, pair interleaved ABBA with dummies
+# The tail units and their copy Mvb keep their single 20 um finger, because
+# the model's narrow width shift moves a split finger's current by more than
+# 10 %.
 set x [row $pmos $left $yp 20 2 0 {{Mt1 1} {Mt2 1}}]
 set x [row $pmos $x $yp 10 1 0 {
-    {Dp1 1} {Mi1a 2} {Mi2a 2} {Mi2b 2} {Mi1b 2}
-    {Mi1c 2} {Mi2c 2} {Mi2d 2} {Mi1d 2} {Dp2 1}}]
-row $pmos $x $yp 20 2 0 {{Mt3 1} {Mt4 1}}
+    {Dp1 1} {Mi1a 2} {Mi2a 4} {Mi1b 4} {Mi2b 4} {Mi1c 2} {Dp2 1}}]
+row $pmos $x $yp 20 2 0 {{Mt3 1} {Mt4 1} {Mvb 1}}
 
-set xmc [expr {$centre - $cascodespan / 2.0}]
-row $nmos $xmc $ymc 8 0.5 $gap {
-    {Dc1 1} {Mc1a 2} {Mc2a 2} {Mc2b 2} {Mc1b 2} {Dc2 1}}
+# Load and cascodes, each pair interleaved, pcas diode, clamp and half of Mcn
+set x [row $pmos $left $yload 5 1 0 {{Mp1a 1} {Mp2 2} {Mp1b 1}}]
+set x [row $pmos $x $yload 5 0.5 0 {{Mq1a 1} {Mq2 2} {Mq1b 1}}]
+set x [place $pmos Mpd $x $yload 5 1 1]
+set xload [place $pmos MCQ $x $yload 1 0.4 1]
+place $nmos Mcna $xcap $yload 10 10 2
 
-set xml [expr {$centre - $mirrorspan / 2.0}]
-row $nmos $xml $yml 6 1 $gap {
-    {Dl1 1} {Ml1a 2} {Ml2a 2} {Ml2b 2} {Ml1b 2} {Dl2 1}}
+# Fold sinks in two rows, each interleaved, with Mfd, Mps and MSP at the ends
+# The rows mirror each other, so Mf1 and Mf2 share one centroid.
+row $nmos $left $yn1 10 2 $gap {{Mfd 2} {Mf1a 2} {Mf2a 4} {Mf1b 2}}
+row $nmos $left $yn2 10 2 $gap {{Mps 2} {Mf2b 2} {Mf1c 4} {Mf2c 2}}
+place $nmos MSP [expr {$left - $gap - [span $nmos 1 0.4]}] $yn2 1 0.4 1
 
-# Rcas lies under the mirror, turned so that R2 is on the left
-turned_resistor Rcas [expr {$centre - (27 + 0.86) / 2.0}] $yres 27
+# Cascodes interleaved with dummies, lower half of Mcn under them
+row $nmos $xcascode $yn1 7.5 0.5 $gap {{Dn1 1} {Mn1a 2} {Mn2 4} {Mn1b 2} {Dn2 1}}
+place $nmos Mcnb $xcap $yn2 10 10 2
+
+# The Metal2 strips of a 1 um finger stop short of the line that the row's
+# links start from, so the links of the two switches start 0.3 um higher.
+foreach name {MCQ MSP} {
+    dict set device($name) bottom [expr {[dict get $device($name) bottom] + 0.3}]
+}
+
+# Rp and Rv, two strips each
+foreach {name k length} {Rp1 0 45  Rp2 1 45  Rv1 2 38  Rv2 3 38} {
+    turned_resistor $name [expr {$left + 0.5}] [expr {$yres + 2.0 * $k}] $length
+}
 
 # -----------------------------------------------------------------------------
 # Wells and ties
@@ -76,99 +125,142 @@ turned_resistor Rcas [expr {$centre - (27 + 0.86) / 2.0}] $yres 27
 
 set ybase [expr {$level(vdd) - 0.15}]
 tied_well $left $right $ybase $ywell 2.0 1.5
+box values [expr {$left - 2.0}] [expr {$yload - 0.5}] [expr {$xload + 0.3}] $ybase
+paint nwell
 
-set xtie1 [expr {$centre - 15.5}]
-set xtie2 [expr {$centre + 15.5}]
+set xtie1 [expr {$left - 2.3}]
+set xtie2 [expr {$right + 1.1}]
 subtap $xtie1 $ytie  $xtie2 [expr {$ytie + 0.3}]
-subtap [expr {$xml - 2.5}] $ytie2 [expr {$xml + $mirrorspan + 2.5}] [expr {$ytie2 + 0.3}]
+subtap $xtie1 $ytie2 $xtie2 [expr {$ytie2 + 0.3}]
 
 # -----------------------------------------------------------------------------
-# Pair and tail
+# Device wiring
 # -----------------------------------------------------------------------------
 
-foreach name {Mt1 Mt2 Mt3 Mt4} {
-    rise $name 0 pbias
-    drop $name 0 tail
-    drop $name 1 vdd
+# Every gate up, even strips to the drain track and odd ones to the source
+proc hookup {name gate drain source} {
+    global device
+    set strips [llength [dict get $device($name) strips]]
+    for {set k 0} {$k < $strips - 1} {incr k} {
+        rise $name $k $gate
+    }
+    for {set k 0} {$k < $strips} {incr k} {
+        drop $name $k [expr {$k % 2 ? $source : $drain}]
+    }
 }
 
-foreach {name gate drain} {
-    Mi1a inn d1  Mi2a inp y_b  Mi2b inp y_b  Mi1b inn d1
-    Mi1c inn d1  Mi2c inp y_b  Mi2d inp y_b  Mi1d inn d1
+# Pair, tail and Mvb
+foreach {name gate drain source} {
+    Mt1  pbias tail   vdd   Mt2  pbias tail   vdd   Mt3  pbias tail   vdd
+    Mt4  pbias tail   vdd   Mvb  pbias ncas_d vdd
+    Mi1a inn   f1_d   tail  Mi2a inp   fold_d tail  Mi1b inn   f1_d   tail
+    Mi2b inp   fold_d tail  Mi1c inn   f1_d   tail
 } {
-    rise $name 0 $gate
-    rise $name 1 $gate
-    drop $name 0 $drain
-    drop $name 1 tail
-    drop $name 2 $drain
+    hookup $name $gate $drain $source
 }
 
-foreach name {Dp1 Dp2} {
-    short $name
-    drop $name 0 vdd
-}
-
-# -----------------------------------------------------------------------------
-# Cascodes and mirror
-# -----------------------------------------------------------------------------
-
-foreach {name drain source} {
-    Mc1a g1 s1_c  Mc2a y_c s2_c  Mc2b y_c s2_c  Mc1b g1 s1_c
+# Load, cascode bias and clamp
+foreach {name gate drain source} {
+    Mp1a gp_d   p1_c   vdd_c  Mp2  gp_d   p2_c   vdd_c  Mp1b gp_d   p1_c   vdd_c
+    Mq1a pcas_d gp_c   p1_c   Mq2  pcas_d y_c    p2_c   Mq1b pcas_d gp_c   p1_c
+    Mpd  pcas_d pcas_c pr_c   MCQ  on     pcas_c vdd_c
 } {
-    rise $name 0 d1
-    rise $name 1 d1
-    drop $name 0 $drain
-    drop $name 1 $source
-    drop $name 2 $drain
+    hookup $name $gate $drain $source
 }
 
-foreach {name drain} {Ml1a s1_d  Ml2a s2_d  Ml2b s2_d  Ml1b s1_d} {
-    rise $name 0 g1
-    rise $name 1 g1
-    drop $name 0 $drain
-    drop $name 1 vss_d
-    drop $name 2 $drain
+# Fold sinks, cascodes and the Mps switch
+foreach {name gate drain source} {
+    Mfd  nsg_c  nsg_b  vss_b  Mf1a nsg_c  f1_b   vss_b  Mf2a nsg_c  fold_b vss_b
+    Mf1b nsg_c  f1_b   vss_b  Mps  nsg_b  psw_a  vss_a  MSP  on_b   pcas_a psw_a
+    Mf2b nsg_b  fold_a vss_a  Mf1c nsg_b  f1_a   vss_a  Mf2c nsg_b  fold_a vss_a
+    Mn1a ncas_c gp_b   f1_b   Mn2  ncas_c y_b    fold_b Mn1b ncas_c gp_b   f1_b
+    Mcnb ncas_b vss_a  vss_a
+} {
+    hookup $name $gate $drain $source
 }
 
-foreach {name net} {Dc1 vss_c  Dc2 vss_c  Dl1 vss_d  Dl2 vss_d} {
+# Upper half of Mcn, its sources and drains down to the tie strip on Metal1
+foreach k {0 1} {
+    rise Mcna $k ncas_d
+}
+foreach x [dict get $device(Mcna) strips] {
+    wire metal1 [expr {$x - 0.15}] [expr {$ytie2 + 0.1}] \
+                [expr {$x + 0.15}] [expr {[dict get $device(Mcna) bottom] + 0.3}]
+}
+
+# Dummies
+foreach {name net} {Dp1 vdd  Dp2 vdd  Dn1 vss_b  Dn2 vss_b} {
     short $name
     drop $name 0 $net
 }
 
-lassign [spot Rcas/R1] rx ry
-link d1 $rx $ry
-lassign [spot Rcas/R2] rx ry
-link g1 $rx $ry
+# -----------------------------------------------------------------------------
+# Resistors
+# -----------------------------------------------------------------------------
+
+# Series links, Rp on the right heads and Rv on the left
+foreach {lower upper end} {Rp1 Rp2 R1  Rv1 Rv2 R2} {
+    lassign [spot $lower/$end] x y1
+    lassign [spot $upper/$end] x y2
+    wire metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Free ends out on Metal1 to a via stack
+proc outlet {label x} {
+    lassign [spot $label] xh yh
+    wire metal1 [expr {min($x, $xh) - 0.2}] [expr {$yh - 0.15}] \
+                [expr {max($x, $xh) + 0.2}] [expr {$yh + 0.15}]
+    via 1 4 $x $yh
+    return $yh
+}
+
+lassign [spot Rv1/R1] xh
+set xcolumn(ncas) [expr {$xh + 1.0}]
+set xcolumn(nsg)  [expr {$xh + 1.7}]
+set yend(vdd)  [outlet Rp1/R2 $xcolumn(vdd)]
+set yend(pr)   [outlet Rp2/R2 $xcolumn(pr)]
+set yend(ncas) [outlet Rv1/R1 $xcolumn(ncas)]
+set yend(nsg)  [outlet Rv2/R1 $xcolumn(nsg)]
 
 # -----------------------------------------------------------------------------
 # Columns between channels
 # -----------------------------------------------------------------------------
 
-set xleft  [expr {$xml - 1.0}]
-set xright [expr {$xml + $mirrorspan + 1.0}]
-column [expr {$xleft - 1.0}]  {vss_d vss_c}
-column $xleft                 {s1_d s1_c}
-column $xright                {s2_d s2_c}
-column [expr {$xright + 1.0}] {y_c y_b}
-column [expr {$left - 1.0}]   {vdd}
+column $xcolumn(vss)  {vss_a vss_b}
+column $xcolumn(vdd)  {vdd_c vdd}
+column $xcolumn(pr)   {pr_c}
+column $xcolumn(pcas) {pcas_a pcas_c pcas_d}
+column $xcolumn(gp)   {gp_b gp_c gp_d}
+column $xcolumn(f1)   {f1_a f1_b f1_d}
+column $xcolumn(fold) {fold_a fold_b fold_d}
+column $xcolumn(ncas) {ncas_b ncas_c ncas_d}
+column $xcolumn(nsg)  {nsg_b nsg_c}
+column $xcolumn(y)    {y_b y_c}
+column $xcolumn(on)   {on_b on}
+
+foreach net {pr ncas nsg} track {pr_c ncas_b nsg_b} {
+    vwire metal4 $xcolumn($net) $yend($net) $level($track)
+}
+set x $xcolumn(on)
+wire metal4 [expr {$x - 0.15}] $level(on) [expr {$x + 0.15}] [expr {$ywell + 0.8}]
 
 # Port ends at the cell edges
 foreach net {inp inn pbias} {
     hit $net [expr {$left - 1.5}]
 }
-hit y_b [expr {$right + 1.5}]
+hit y_c    [expr {$right + 1.5}]
 
 flush
 
 # Ties up to Metal4
-set x [expr {$xleft - 1.0}]
+set x $xcolumn(vss)
 lift $x $ytie  [expr {$ytie + 0.3}]
 lift $x $ytie2 [expr {$ytie2 + 0.3}]
 wire metal4 [expr {$x - 0.15}] $ytie [expr {$x + 0.15}] [expr {$ytie2 + 0.3}]
-set x [expr {$left - 1.0}]
+set x $xcolumn(vdd)
 lift $x $ywell [expr {$ywell + 0.3}]
 lift $x $ybase [expr {$ybase + 0.3}]
-wire metal4 [expr {$x - 0.15}] $ybase [expr {$x + 0.15}] [expr {$ywell + 0.3}]
+wire metal4 [expr {$x - 0.15}] $yend(vdd) [expr {$x + 0.15}] [expr {$ywell + 0.3}]
 
 # -----------------------------------------------------------------------------
 # Ports
@@ -179,9 +271,13 @@ foreach net {inp inn pbias} {
     pin $net metal3 [expr {$left - 1.75}] [expr {$y - 0.15}] \
                     [expr {$left - 1.25}] [expr {$y + 0.15}]
 }
-set y $level(y_b)
-pin y metal3 [expr {$right + 1.25}] [expr {$y - 0.15}] \
-             [expr {$right + 1.75}] [expr {$y + 0.15}]
+foreach net {y} track {y_c} {
+    set y $level($track)
+    pin $net metal3 [expr {$right + 1.25}] [expr {$y - 0.15}] \
+                    [expr {$right + 1.75}] [expr {$y + 0.15}]
+}
+set y [expr {$ywell + 0.4}]
+pin on metal4 [expr {$xcolumn(on) - 0.15}] $y [expr {$xcolumn(on) + 0.15}] [expr {$y + 0.4}]
 pin vdd metal1 [expr {$right + 0.5}] $ywell [expr {$right + 1.5}] [expr {$ywell + 0.3}]
 pin vss metal1 [expr {$xtie2 - 1.0}] $ytie  $xtie2 [expr {$ytie + 0.3}]
 

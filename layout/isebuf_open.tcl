@@ -111,7 +111,8 @@ set xcolumn        64.5
 set yvss      100.2
 set yvdd      124.0
 set ycut      127.0
-set ytop      183.5
+set ytop      221.0
+set xgap      52.5
 
 # -----------------------------------------------------------------------------
 # Channel
@@ -218,13 +219,17 @@ wire metal6 89.0 [expr {$ycut - 1.0}] 91.0 140.5
 # -----------------------------------------------------------------------------
 # y
 # -----------------------------------------------------------------------------
-# The input pair drives y on Metal3 straight to the comp stack between the
-# capacitors. The battery and the output gate join it from below on Metal4,
-# and a Metal5 stub lands on the bottom edge of the Cb plate, below its MIM.
+# The input cell drives y on Metal3 down the gap beside the comp cell and
+# across under Cb to the comp stack between the capacitors. The battery and
+# the output gate join y from below on Metal4, and a Metal5 stub lands on the
+# bottom edge of the Cb plate, below its MIM.
 
 lassign [patch xinput/y] x1 y1 x2 y2
-lassign [patch xcomp/y] cx1 cy1 cx2 cy2
-wire metal3 $x1 $y1 [expr {$cx1 - 0.6}] $y2
+lassign [centre xcomp/y] cx cy
+set yi [expr {($y1 + $y2) / 2.0}]
+wire  metal3 $x1 $y1 [expr {$xgap + 0.15}] $y2
+vwire metal3 $xgap $yi $cy
+hwire metal3 $cy $xgap [expr {$cx - 0.85}]
 
 lassign [patch xbattery/y] x1 y1 x2 y2
 set xy [expr {($x1 + $x2) / 2.0}]
@@ -272,8 +277,8 @@ set vsso_pin [list 90.5 [expr {$y1 + 0.3}] 100.5 [expr {$y2 - 0.3}]]
 # -----------------------------------------------------------------------------
 # vss on TopMetal1
 # -----------------------------------------------------------------------------
-# One strap runs above the replica and the battery, a second over the top of
-# the input pair and the comp cell, and a riser on the left joins them.
+# One strap runs above the replica and the battery, a second over the input
+# cell's resistors, and a riser on the left joins them.
 
 set xleft 2.0
 hwire metal6 $yvss 1.0 146.0 2.0
@@ -305,13 +310,13 @@ lassign [patch xoutput/vss] x1 y1 x2 y2
 stack 3 6 $x1 [expr {$y1 + 0.3}] [expr {$x1 + 2.4}] [expr {$y2 - 0.3}]
 wire metal6 [expr {$x1 - 0.32}] $yvss [expr {$x1 + 2.72}] $y2
 
-# comp rppd tie, up the gap between the capacitors
+# comp rppd tie, up the gap between the capacitors and past the cell
 lassign [centre xcomp/vss] xc yc
 via 1 4 $xc $yc 1.2 0.3
 vwire metal4 $xc $yc $ytop 0.6
 via 4 6 $xc $ytop 1.0 1.0
 
-# input tie strip, now on top
+# input tie strip, on top
 lassign [centre xinput/vss] xi yi
 via 1 4 $xi $yi 0.8 0.3
 vwire metal4 $xi $yi $ytop 0.6
@@ -337,12 +342,13 @@ riser $xp $yp 1.0
 topvia $xp $yp
 vwire metal7 $xp $yvdd $yp 2.0
 
-# input well tie, now at the bottom
+# input well tie, at the bottom
+# The riser stands on the tie strip in line with the bias riser, because at
+# the port its TopMetal1 pad would come within 1.64 um of the Cb plate (TM1.b).
 lassign [centre xinput/vdd] xi yi
-riser $xi $yi 1.0
-topvia $xi $yi
-vwire metal7 $xi $yvdd $yi 2.0
-hwire metal7 $yvdd $xp $xi 2.0
+riser $xp $yi 1.0
+topvia $xp $yi
+vwire metal7 $xp $yvdd $yi 2.0
 
 # output pair, M1 and M2 wells
 lassign [patch xoutput/vdd] x1 y1 x2 y2
@@ -368,9 +374,10 @@ vwire metal5 $xf $yf 96.5
 # -----------------------------------------------------------------------------
 # The enable cell sits turned above the replica, its signal ports facing the
 # channel. enb and on rise past the channel on Metal5 at x 58.5 and 59.4 and
-# come down onto the top edge of the bias cell. on and off reach the replica
-# on Metal5 just right of the enable cell, and cross to the battery's right
-# edge on Metal5 between the battery and the vss strap.
+# come down onto the top edge of the bias cell, from where on also rises to
+# the input cell's port on Metal4. on and off reach the replica on Metal5
+# just right of the enable cell, and cross to the battery's right edge on
+# Metal5 between the battery and the vss strap.
 
 set xenb    58.5
 set xon     59.4
@@ -442,8 +449,12 @@ proc over_battery {net x y xup xdown} {
 # enb to the bias cell
 up_to_bias enb $xenb $yenb
 
-# on to the bias cell, the replica and the battery
+# on to the bias cell, the input cell, the replica and the battery
 set yp [up_to_bias on $xon $yonbias]
+lassign [centre xinput/on] xi yi
+lassign [centre xbias/on] xb
+hwire metal4 $yonbias $xi $xb
+vwire metal4 $xi $yonbias $yi
 
 lassign [centre xreplica/on] xr yr
 via 4 5 $xonrep $yr 0.3 0.3

@@ -95,7 +95,7 @@ set pmos_y   8.0
 set m1_x    14.4
 set m2_x    13.58
 set pfet    {w 8 l 0.4 guard 1 viagate 0 gtc 0 full_metal 0}
-set nfet    {w 2.8 l 0.6 guard 1 viagate 0 gbc 0 full_metal 0}
+set nfet    {w 2.0 l 0.6 guard 1 viagate 0 gbc 0 full_metal 0}
 
 box values $pmos_x $pmos_y $pmos_x $pmos_y
 magic::gencell sg13g2::sg13_lv_pmos Moutp nf 12 {*}$pfet
@@ -108,6 +108,14 @@ magic::gencell sg13g2::sg13_lv_nmos Moutn nf 12 {*}$nfet
 
 box values $m2_x 0 $m2_x 0
 magic::gencell sg13g2::sg13_lv_nmos M2 nf 2 {*}$nfet
+
+# nMOS row levels
+# Straps stay inside the source stripes, which reach 0.77 um either side of the
+# diffusion centre at w = 1.6 um.
+lassign [diffusion Moutn 0] _ nmos_mid
+set nmos_low  [expr {$nmos_mid - 0.64}]
+set nmos_high [expr {$nmos_mid + 0.64}]
+set nmos_top  [expr {$nmos_mid + 1.01}]
 
 # -----------------------------------------------------------------------------
 # Output bus
@@ -126,7 +134,7 @@ foreach k {2 4 6 8 10} {
     wire metal2 [expr {$x - 0.2}] [expr {$bus_high - 0.1}] [expr {$x + 0.2}] [expr {$pmos_y + 0.3}]
     extend Moutn $k [expr {$bus_low + 0.1}]
     lassign [diffusion Moutn $k] x
-    wire metal2 [expr {$x - 0.2}] 3.6 [expr {$x + 0.2}] [expr {$bus_low + 0.1}]
+    wire metal2 [expr {$x - 0.2}] $nmos_top [expr {$x + 0.2}] [expr {$bus_low + 0.1}]
 }
 
 # -----------------------------------------------------------------------------
@@ -190,7 +198,7 @@ tie_gate Moutn 11  1 0.28
 # vsso strap over the sources
 wire metal3 $left 0.5 12.6 3.5
 foreach k {0 1 3 5 7 9 11 12} {
-    strap Moutn $k 0.75 3.25
+    strap Moutn $k $nmos_low $nmos_high
 }
 
 # M2 diode at v2, dummy to vss
@@ -207,10 +215,10 @@ wire metal2 [expr {$x - 0.1}] $v2_low $right $v2_high
 # above it, because two grounds on the substrate are shorted by extraction.
 wire metal3 14.7 0.5 $right 3.5
 foreach k {1 2} {
-    strap M2 $k 0.75 3.25
+    strap M2 $k $nmos_low $nmos_high
 }
-ring_stack [expr {$m2_x + 2.9}] 0.8 [expr {$m2_x + 3.45}] 3.0
-wire metal1 12.7 1.0 [expr {$m2_x + 0.08}] 2.8
+ring_stack [expr {$m2_x + 2.9}] [expr {$nmos_low - 0.15}] [expr {$m2_x + 3.45}] [expr {$nmos_high + 0.15}]
+wire metal1 12.7 $nmos_low [expr {$m2_x + 0.08}] $nmos_high
 
 # -----------------------------------------------------------------------------
 # Ports

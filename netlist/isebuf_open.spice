@@ -8,7 +8,7 @@
 * blocks
 xenable  vdd  vss  en    nbias enb   on    off                 isebuf_enable
 xbias    vdd  vss  ibias nbias pbias enb   on                  isebuf_bias
-xinput   vdd  vss  inp   inn   y     pbias                     isebuf_input
+xinput   vdd  vss  inp   inn   y     pbias on                  isebuf_input
 xreplica vdd  vss  nbias pbias ibias v1 v2 bsense ngate pgate
 +        on   off                                              isebuf_replica
 xbattery vdd  vss  x     y     ry    v1    bforce ngate pgate

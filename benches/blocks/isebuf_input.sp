@@ -14,8 +14,8 @@ isebuf_input block bench
 * -----------------------------------------------------------------------------
 * Supply and bias
 * -----------------------------------------------------------------------------
-* pbias comes from a 20u/2u pMOS diode, as in the bias cell. The diode has
-* a supply of its own, so that vdd carries the tail current alone.
+* pbias comes from a 20u/2u pMOS diode, as in the bias cell, on a supply of
+* its own.
 vdd   vdd    0      {vdd}
 vdb   vdb    0      {vdd}
 vss   vss    0      0
@@ -32,7 +32,18 @@ vdiff diff   0      dc 0 ac 1
 * -----------------------------------------------------------------------------
 * Block under test
 * -----------------------------------------------------------------------------
-xin   vdd    vss    inp   inn   y   pbias   isebuf_input
+* on is tied to vdd, so the stage is enabled.
+xin   vdd    vss    inp   inn   y   pbias   vdd   isebuf_input
+
+* -----------------------------------------------------------------------------
+* Tail current
+* -----------------------------------------------------------------------------
+* vdd also feeds the load branches and both cascode biases, so one tail unit
+* is copied here at the cell's own pbias and tail voltages, and its supply
+* current is read four times.
+xmt   tcopy  pbias  vtc   vtc   sg13_lv_pmos w=20u l=2u ng=1 m=1
+vtc   vtc    0      {vdd}
+etail tcopy  0      xin.tail 0 1
 
 * -----------------------------------------------------------------------------
 * Load at y
@@ -40,10 +51,10 @@ xin   vdd    vss    inp   inn   y   pbias   isebuf_input
 * Moutn's gate with its drain at the output level. rbat stands for the
 * battery sinks, about 0.5 uS at tt, returned to the quiescent level yq,
 * which a diode copy of Moutn sets at the output stage's idle current.
-xmn   outn   y      0     0     sg13_lv_nmos w=28u l=0.6u ng=10 m=1
+xmn   outn   y      0     0     sg13_lv_nmos w=20u l=0.6u ng=10 m=1
 vout  outn   0      {vload}
 rbat  y      yq     {rbat}
-xmq   yq     yq     0     0     sg13_lv_nmos w=28u l=0.6u ng=10 m=1
+xmq   yq     yq     0     0     sg13_lv_nmos w=20u l=0.6u ng=10 m=1
 iyq   0      yq     {iq}
 
 .control
@@ -70,7 +81,7 @@ alter vdiff dc = $&offset
 
 * Tail current at the balance point
 op
-let tail_ua = -1e6 * i(vdd)
+let tail_ua = -4e6 * i(vtc)
 
 * Gain from inn at the balance point
 * y follows inn in phase. The sign is kept, so that crossed inputs print a
