@@ -19,7 +19,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/isebuf_
 .PHONY: all run check test rules plots signoff blocks layout crossings levels mismatch agreement headroom diagnostics clean $(LEAVES:%=block-%)
 .DELETE_ON_ERROR:
 
-FOLLOWER := function openloop settle offset supply psrr replica startup iq powerdown shared
+FOLLOWER := function openloop settle settle_ends offset supply psrr replica startup iq powerdown shared
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: $(NETLISTS)
@@ -107,7 +107,7 @@ headroom: $(NETLISTS)
 
 # Review diagnostics on the schematic
 diagnostics: $(NETLISTS)
-	@for bench in balance switches replica_step pins settle_ends; do \
+	@for bench in balance switches replica_step pins; do \
 	  signoff sim benches/diagnostics.toml $$bench --schematic || exit 1; \
 	done
 

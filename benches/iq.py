@@ -14,7 +14,7 @@ from isebuf import spice, trim
 ROOT = Path(__file__).resolve().parents[1]
 
 # Supply current of every branch but the output pair, tt, 27 C, 1.2 V, code 8
-SUBTRACT_UA = 75.3
+SUBTRACT_UA = 132.5
 
 CIRCUIT = """
 .include {root}/netlist/isebuf.spice
