@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import functools
 import math
 import re
 import subprocess
@@ -191,9 +192,15 @@ def commit(root=ROOT):
     return head + "+changes" * bool(changes)
 
 
+@functools.cache
+def plotting_commit():
+    """The work tree's commit when plotting starts, before any plot is rewritten."""
+    return commit()
+
+
 def source(what):
     """Caption naming the generator, what it plots and the commit of the work tree."""
-    return f"{GENERATOR}, {what}, plotted at commit {commit()}"
+    return f"{GENERATOR}, {what}, plotted at commit {plotting_commit()}"
 
 
 # -----------------------------------------------------------------------------
