@@ -27,40 +27,15 @@ set xcascode [expr {$right - 2 * [span $nmos 1 1] - 2 * [span $nmos 2 1] \
 
 set yres  0.0
 set ytie  7.6
-track vss_a  [expr {$ytie + 1.0}]
-track f1_a   [expr {$level(vss_a) + $pitch}]
-track fold_a [expr {$level(vss_a) + 2 * $pitch}]
-track pcas_a [expr {$level(vss_a) + 3 * $pitch}]
-track psw_a  [expr {$level(vss_a) + 4 * $pitch}]
+tracks [expr {$ytie + 1.0}] {vss_a f1_a fold_a pcas_a psw_a}
 set yn2   [expr {$level(psw_a) + 0.3}]
-track nsg_b  [expr {$yn2 + [crest $nmos 10] + 0.8}]
-track ncas_b [expr {$level(nsg_b) + $pitch}]
-track on_b   [expr {$level(nsg_b) + 2 * $pitch}]
-track vss_b  [expr {$level(nsg_b) + 3 * $pitch}]
-track f1_b   [expr {$level(nsg_b) + 4 * $pitch}]
-track fold_b [expr {$level(nsg_b) + 5 * $pitch}]
-track gp_b   [expr {$level(nsg_b) + 6 * $pitch}]
-track y_b    [expr {$level(nsg_b) + 7 * $pitch}]
+tracks [expr {$yn2 + [crest $nmos 10] + 0.8}] {nsg_b ncas_b on_b vss_b f1_b fold_b gp_b y_b}
 set yn1   [expr {$level(y_b) + 0.3}]
-track nsg_c  [expr {$yn1 + [crest $nmos 10] + 0.8}]
-track ncas_c [expr {$level(nsg_c) + $pitch}]
+tracks [expr {$yn1 + [crest $nmos 10] + 0.8}] {nsg_c ncas_c}
 set ytie2 [expr {$level(ncas_c) + 0.55}]
-track vdd_c  [expr {$ytie2 + 0.95}]
-track p1_c   [expr {$level(vdd_c) + $pitch}]
-track p2_c   [expr {$level(vdd_c) + 2 * $pitch}]
-track gp_c   [expr {$level(vdd_c) + 3 * $pitch}]
-track y_c    [expr {$level(vdd_c) + 4 * $pitch}]
-track pr_c   [expr {$level(vdd_c) + 5 * $pitch}]
-track pcas_c [expr {$level(vdd_c) + 6 * $pitch}]
+tracks [expr {$ytie2 + 0.95}] {vdd_c p1_c p2_c gp_c y_c pr_c pcas_c}
 set yload [expr {$level(pcas_c) + 0.75}]
-track gp_d   [expr {$yload + [crest $pmos 10] + 0.8}]
-track pcas_d [expr {$level(gp_d) + $pitch}]
-track on     [expr {$level(gp_d) + 2 * $pitch}]
-track ncas_d [expr {$level(gp_d) + 3 * $pitch}]
-track tail   [expr {$level(gp_d) + 4 * $pitch}]
-track f1_d   [expr {$level(gp_d) + 5 * $pitch}]
-track fold_d [expr {$level(gp_d) + 6 * $pitch}]
-track vdd    [expr {$level(gp_d) + 7 * $pitch}]
+tracks [expr {$yload + [crest $pmos 10] + 0.8}] {gp_d pcas_d on ncas_d tail f1_d fold_d vdd}
 set yp    [expr {$level(vdd) + 0.75}]
 track inp    [expr {$yp + [crest $pmos 10] + 0.8}]
 track inn    [expr {$level(inp) + $pitch}]

@@ -76,6 +76,16 @@ proc track {net y} {
     set landed($net) {}
 }
 
+# Tracks one pitch apart, the first at y
+proc tracks {y nets} {
+    global pitch
+    set k 0
+    foreach net $nets {
+        track $net [expr {$y + $k * $pitch}]
+        incr k
+    }
+}
+
 proc hit {net x} {
     global reach
     lappend reach($net) $x
