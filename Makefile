@@ -57,7 +57,8 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/gds_layers.py
 	@command -v magic >/dev/null || { echo "magic is not on the path, so $@ cannot be drawn"; exit 1; }
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
-	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1 \
+	@echo "magic $<"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; echo "magic failed on $< (log in build/layout/$*/magic.log)"; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no GDS for $<"; exit 1; }
 	$(PYTHON_EXE) layout/gds_layers.py build/layout/$*/$*.gds $@
