@@ -13,17 +13,25 @@ isebuf is a unity-gain buffer with a class-AB, rail-to-rail output stage on
 IHP SG13G2, built from sg13_lv devices on the 1.2 V core supply. It drives
 the sampling capacitor of an on-die telemetry ADC, modelled as 5 pF in
 parallel with 10 kΩ returned to 0.25 V, with a unity-gain frequency of at
-least 15 MHz on the extracted layout. The output stage is the
+least 15 MHz at 0.25 V on the extracted layout. The output stage is the
 resistor-battery stage of Carvajal, Torralba, Ramírez-Angulo, Tombs and
 Muñoz ("Low voltage class-AB output stages for CMOS op-amps", ESSCIRC 2002,
 section 3 and figure 3). A replica loop sets its quiescent current, and four
 static trim bits set the replica resistor R', which trims that current at
 test.
 
-A pMOS pair with a self-biased cascode NMOS mirror drives node Y, the gate
-of Moutn. The floating battery holds node X, the gate of Moutp, at Y + V_AB.
-Its resistor R carries Ir from a pMOS source to an NMOS sink, and Cb across
-R ties X to Y at high frequency. The replica loop makes V_AB equal to V_XQ −
+The first stage is a folded cascode. A pMOS pair with a 40 µA tail folds
+into two 40 µA NMOS sinks, whose drains sit near 0.17 V, so the pair keeps
+its V_SD at the bottom of the input range. NMOS cascodes carry 20 µA on each
+side up to a wide-swing cascoded pMOS load, and the output side drives node
+Y, the gate of Moutn. The sinks are copies of a local diode Mfd, which one
+10 µA tail unit Mvb feeds through Rv, and the drop across Rv sets the NMOS
+cascode gate ncas. The pMOS cascode gate pcas is taken from Rp and the diode
+Mpd in a second 10 µA branch. The stage draws about 100 µA.
+
+The floating battery holds node X, the gate of Moutp, at Y + V_AB. Its
+resistor R carries Ir from a pMOS source to an NMOS sink, and Cb across R
+ties X to Y at high frequency. The replica loop makes V_AB equal to V_XQ −
 V_YQ of two diodes, M1 and M2, each an eleventh finger of Moutp and Moutn,
 so the output pair carries ten times their 10 µA. Miller compensation is Cc
 with the series rppd resistor Rz from Y to the output.
@@ -40,18 +48,23 @@ several buffers can share one sampling node (section 13).
        |                            |                      |
    inp -| pMOS pair |- inn          X -------- gate -------+
        |                            |  R || Cb             +--- out
-   cascoded NMOS mirror ----------- Y -------- gate -------+
+   folded cascode ----------------- Y -------- gate -------+
                                     |                      |
                                Ir sink (ngate)           Moutn
                                                            |
       Cc + Rz from Y to out                               vsso
+
+   input:   pair folds into 40 uA sinks Mf1, Mf2 (copies of Mfd) near 0.17 V
+            NMOS cascodes Mn1, Mn2 (ncas) -> pMOS load Mp, Mq (pcas) -> Y
+            ncas: Mvb (10 uA) -- Rv -- Mfd, Mcn 5 pF on ncas
+            pcas: Rp -- Mpd -- MSP -- Mps (10 uA)
 
    replica: V1 (M1, I1 = 10 uA) -- R' with trim -- B -- Ir' sink (ngate)
             V2 (M2, I2 = 10 uA)    DA(B, V2) -> ngate -> converter -> pgate
             R = 8 units, R' = 15 1/8 units + trim, Ir = 2 Ir'
 
    enable:  on = en and (nbias copy > pull-up), off = not on
-            on low: X, pgate, pbias to vdd; Y, ngate to vss; R opened at Y
+            on low: X, pgate, pbias, pcas to vdd; Y, ngate to vss; R opened at Y
 
 The amplifier is made of seven leaf cells, each an xschem schematic in
 ``cells/`` and a Magic script in ``layout/``, listed below.
@@ -71,8 +84,10 @@ The amplifier is made of seven leaf cells, each an xschem schematic in
        diode for pbias, pbias and nbias clamps
      - vdd vss ibias nbias pbias enb on
    * - isebuf_input
-     - pMOS pair, four-unit pMOS tail (40 µA), cascoded NMOS mirror
-     - vdd vss inp inn y pbias
+     - pMOS pair, four-unit pMOS tail (40 µA), fold sinks copied from the
+       local diode Mfd, NMOS cascodes, cascoded pMOS load, ncas and pcas
+       biases, gate capacitor Mcn on ncas, pcas clamp MCQ and switch MSP
+     - vdd vss inp inn y pbias on
    * - isebuf_replica
      - I1 sink, I2 source, differential amplifier with its compensation,
        converter, pgate and ngate clamps
@@ -176,15 +191,19 @@ section 2. The passives (rppd, cap_cmim) follow the transistors' corner.
 
 The table below gives every row of the specification at each corner, with
 the figure from the schematic beside the figure from the extracted assembly.
-The extracted figures come from ``signoff run signoff/isebuf.toml`` at
-commit a42bf5f, which simulates the extraction of the whole drawn cell
-``isebuf_open`` (SIGNOFF PASS). The schematic figures come from ``signoff
-sim signoff/isebuf.toml BENCH --schematic`` on the same circuit and benches
-(commit e963027, the offset with 30 samples at tt). Note that this schematic holds no wiring
-capacitance. Each leaf lost its estimated wire capacitors when it was drawn,
-because they fail LVS, and the extraction brings the real wiring. Each entry
-reads schematic / extracted. Rows taken over the 16 trim codes give the
-worst code, and the total supply current is taken at tt alone.
+The extracted figures come from the range-end run, ``signoff run
+signoff/isebuf.toml`` on the circuit of commit 3ca13f3, which simulates the
+extraction of the whole drawn cell ``isebuf_open``. The schematic figures
+come from ``signoff sim signoff/isebuf.toml BENCH --schematic`` on every
+bench of the same commit, with the offset taken from 30 samples at tt. Note
+that this schematic holds no wiring capacitance. Each leaf lost its
+estimated wire capacitors when it was drawn, because they fail LVS, and the
+extraction brings the real wiring. Each entry reads schematic / extracted.
+Rows taken over the 16 trim codes give the worst code, and the range-end
+rows give the worse of the inputs at 0.05 V and 0.35 V or the slowest of the
+four range-end steps. The total supply current is judged at tt alone, and at
+the other corners the entry is the highest supply current over the codes
+from the iq bench of the same run.
 
 The figures are listed below.
 
@@ -201,124 +220,172 @@ The figures are listed below.
      - ff_cold
    * - open-loop DC gain (dB)
      - ≥ 55
-     - 62.1 / 62.1
-     - 60.0 / 60.0
-     - 63.2 / 63.2
-     - 57.4 / 57.4
-     - 62.5 / 62.5
+     - 68.4 / 68.4
+     - 65.5 / 65.5
+     - 72.0 / 72.0
+     - 60.7 / 60.7
+     - 68.7 / 68.7
    * - unity-gain frequency (MHz)
      - ≥ 15
-     - 24.4 / 23.8
-     - 18.3 / 17.9
-     - 26.1 / 25.4
-     - 22.0 / 21.5
-     - 29.1 / 28.3
+     - 23.9 / 23.5
+     - 17.7 / 17.5
+     - 25.7 / 25.3
+     - 21.1 / 20.7
+     - 28.6 / 28.2
    * - phase margin (°)
      - ≥ 55
-     - 78.5 / 75.5
-     - 82.1 / 79.3
-     - 86.1 / 82.9
-     - 71.6 / 69.0
-     - 72.4 / 69.5
+     - 77.8 / 74.7
+     - 81.4 / 78.6
+     - 85.2 / 81.9
+     - 70.7 / 67.9
+     - 71.6 / 68.5
    * - held quiescent current (µA)
      - 85 to 115
-     - 100.6 / 100.6
-     - 101.1 / 101.1
-     - 95.5 / 95.5
-     - 111.6 / 111.6
-     - 97.5 / 97.5
+     - 99.4 / 99.4
+     - 101.0 / 101.0
+     - 95.7 / 95.7
+     - 103.4 / 103.4
+     - 93.7 / 93.7
    * - 0.1 % settling (ns)
      - ≤ 150
-     - 49.2 / 47.6
-     - 66.4 / 64.1
-     - 57.7 / 56.5
-     - 41.0 / 36.5
-     - 37.7 / 36.2
+     - 50.0 / 48.2
+     - 67.7 / 65.4
+     - 58.3 / 56.9
+     - 43.6 / 39.8
+     - 38.2 / 36.4
    * - offset, mean ± 3σ of 30 samples (mV)
      - within ±9
-     - −4.13 to +4.17 / −3.17 to +2.42
+     - −4.00 to +1.95 / −3.27 to +1.42
      - –
      - –
      - –
      - –
    * - lowest output-device current (µA)
      - ≥ 10
-     - 46.0 / 47.8
-     - 52.7 / 53.9
-     - 38.5 / 40.5
-     - 66.5 / 67.7
-     - 45.6 / 47.5
+     - 47.2 / 48.6
+     - 49.8 / 51.0
+     - 41.6 / 43.2
+     - 61.0 / 61.7
+     - 49.0 / 50.3
    * - follower error, 0.05 V to 0.35 V (mV)
      - ≤ 9
-     - 0.29 / 0.30
-     - 0.84 / 0.84
-     - 1.72 / 1.72
-     - 3.30 / 3.30
-     - 0.21 / 0.21
+     - 0.88 / 0.88
+     - 0.41 / 0.41
+     - 0.08 / 0.08
+     - 2.06 / 2.06
+     - 1.21 / 1.21
    * - replica loop phase margin (°)
      - ≥ 55
-     - 68.8 / 65.4
-     - 76.9 / 73.8
-     - 75.9 / 72.6
-     - 68.8 / 65.6
+     - 69.1 / 65.7
+     - 78.1 / 75.1
+     - 77.8 / 74.8
+     - 67.7 / 64.5
      - 63.3 / 59.9
    * - start-up (µs)
      - ≤ 10
-     - 3.47 / 3.51
+     - 3.41 / 3.45
      - 4.03 / 4.09
-     - 4.47 / 4.56
-     - 2.79 / 2.83
-     - 2.92 / 2.95
+     - 4.71 / 4.82
+     - 2.75 / 2.78
+     - 2.87 / 2.91
    * - model settling agreement (%)
      - ≤ 10
-     - 3.0 / 3.6
-     - 3.7 / 3.7
-     - 1.6 / 2.6
-     - 1.6 / 2.9
-     - 3.0 / 3.9
+     - 4.7 / 5.1
+     - 5.8 / 6.1
+     - 4.2 / 4.4
+     - 5.9 / 6.0
+     - 4.6 / 5.4
    * - model phase margin, own row (°)
      - ≥ 55
-     - 88.5 / 85.4
-     - 89.0 / 85.9
-     - 92.2 / 90.9
-     - 76.8 / 71.2
-     - 84.3 / 80.6
+     - 86.2 / 83.4
+     - 86.5 / 83.9
+     - 93.2 / 91.6
+     - 75.4 / 70.6
+     - 82.1 / 78.8
    * - total supply current, highest code (µA)
      - ≤ 400 at tt
-     - 188.8 / 188.8
-     - 176.6 / –
-     - 168.7 / –
-     - 221.9 / –
-     - 209.4 / –
+     - 242.8 / 242.8
+     - 231.1 / 231.2
+     - 219.0 / 219.0
+     - 278.8 / 278.8
+     - 263.9 / 263.9
+   * - DC gain at 0.05 V and 0.35 V, code 8 (dB), missed and
+       pending
+     - ≥ 55
+     - 47.1 / 47.1
+     - 43.4 / 43.4
+     - 51.6 / 51.6
+     - 38.2 / 38.2
+     - 47.9 / 47.9
+   * - unity-gain frequency at 0.05 V and 0.35 V, code 8 (MHz),
+       missed and pending
+     - ≥ 15
+     - 11.9 / 11.6
+     - 7.9 / 7.7
+     - 13.3 / 13.0
+     - 9.2 / 8.9
+     - 15.3 / 14.9
+   * - phase margin at 0.05 V and 0.35 V, code 8 (°)
+     - ≥ 55
+     - 80.3 / 77.2
+     - 82.8 / 80.0
+     - 86.3 / 83.1
+     - 73.9 / 71.0
+     - 75.6 / 72.4
+   * - 0.1 % settling of the range-end steps (ns)
+     - ≤ 150
+     - 74.0 / 73.2
+     - 110.1 / 109.9
+     - 77.9 / 77.1
+     - 102.1 / 102.5
+     - 56.5 / 55.6
    * - current at code 8, stretch (µA)
      - 85 to 115
-     - 100.6 / 100.6
-     - 97.5 / 97.5
-     - 92.9 / 92.9
-     - 118.3 / 118.3
-     - 106.3 / 106.4
+     - 99.4 / 99.4
+     - 96.2 / 96.2
+     - 92.6 / 92.6
+     - 113.5 / 113.6
+     - 105.1 / 105.1
    * - PSRR at 1 MHz, stretch (dB)
      - ≥ 30
-     - 29.8 / 29.6
-     - 29.5 / 29.6
-     - 31.6 / 31.7
-     - 29.3 / 29.0
-     - 31.0 / 30.7
+     - 30.2 / 30.2
+     - 30.2 / 30.5
+     - 32.8 / 33.2
+     - 29.1 / 29.1
+     - 31.2 / 31.1
    * - THD of the model, stretch (dB)
      - ≤ −60
-     - −72.5 / −72.5
-     - −60.2 / −60.2
-     - −59.0 / −58.9
-     - −61.8 / −61.7
-     - −79.3 / −79.3
+     - −74.0 / −73.9
+     - −66.9 / −66.8
+     - −76.4 / −76.3
+     - −67.3 / −67.3
+     - −78.8 / −78.8
+   * - trim estimate error, stretch (µA)
+     - within ±3
+     - −0.08 / −0.05
+     - −4.24 / −4.22
+     - −4.24 / −4.22
+     - +4.42 / +4.44
+     - +4.42 / +4.44
 
-The extracted wiring lowers the unity-gain frequency by up to 0.8 MHz and
+The extracted wiring lowers the unity-gain frequency by up to 0.47 MHz and
 the loop and replica margins by up to 3.2° and 3.4°, while the extracted
-step settles 1.2 ns to 4.5 ns sooner than the schematic's. The stretch rows
-are printed by the sign-off and gate nothing. The untrimmed current at code
-8 leaves its range at ff_hot, PSRR at 1 MHz is below 30 dB at tt, ss_hot and
-ff_hot, and the THD of the model misses −60 dB at ss_cold. Every binding row
-is met at every corner.
+step settles 1.4 ns to 3.8 ns sooner than the schematic's. Two of the
+project's range-end rows are missed, both with the input at 0.05 V, and both
+are listed in ``signoff/pending``. The range-end run ended SIGNOFF FAIL on
+these two rows alone, because it ran before that list was written. At 0.05 V
+Moutn is in triode and the loop gain is gm1·R_Y, which the battery's
+uncascoded Ir sources and sinks hold near 0.3 MΩ, so the DC gain there stays
+between 38.2 dB (ff_hot) and 51.6 dB (ss_cold) after three sizings (notes,
+section 22). The crossing at 0.05 V loses the factor A2/(1 + A2) of the
+Miller compensation and reads 7.7 MHz at ss_hot. Cascode compensation held
+16.8 MHz there on the schematic but missed the model's settling agreement
+(notes, sections 18 and 23). It misses at every corner on the extraction and
+is met only at ff_cold on the schematic. Every other row that gates the
+verdict is met at every corner. The stretch rows are printed by the sign-off
+and gate nothing. PSRR at 1 MHz is below 30 dB at ff_hot (29.1 dB), and the
+trim estimate error leaves its ±3 µA budget on both ss and ff processes
+(section 6).
 
 5. Port from the reference design
 ---------------------------------
@@ -328,9 +395,10 @@ The reference stage ran at 1.5 V in a 0.8 µm process with thresholds near
 was negative, and X and Y were cross-connected to the output gates. With
 sg13_lv devices at L ≥ 0.4 µm the thresholds are about 0.3 V (n) and 0.4 V
 (p), and V_SGp + V_GSn is about 0.8 V at tt. V_AB is therefore positive at
-every corner (126 mV at ss_cold and 639 mV at ff_hot in the balance
-diagnostic at commit efe587f), the connection is straight, and the replica
-loop sets Ir' = (V_XQ − V_YQ)/R'. The changes are listed below.
+every corner (98 mV at ss_cold and 607 mV at ff_hot at the held code, at the
+end of the start-up bench in the range-end run), the connection is straight,
+and the replica loop sets Ir' = (V_XQ − V_YQ)/R'. The changes are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -354,18 +422,21 @@ loop sets Ir' = (V_XQ − V_YQ)/R'. The changes are listed below.
      - 100 µA at V_SG = 0.46 V, short L for a low gate load at X
    * - Moutn
      - 165/1
-     - 28/0.6 in 10 fingers
-     - 100 µA at V_GS = 0.38 V in 2.8 µm fingers, which keeps Y near 0.29 V
-       at ff_hot and the mirror and Ir sinks out of triode
+     - 20/0.6 in 10 fingers
+     - 100 µA at V_GS = 0.40 V in 2.0 µm fingers, which lifts Y near the
+       floor of a fold sink and its cascode at ff_hot and leaves V_AB near
+       0.1 V at ss_cold, so the battery charges fast at wake-up
    * - M1, M2 (replica diodes)
      - 50/1, 16.5/1
-     - 8/0.4, 2.8/0.6
+     - 8/0.4, 2.0/0.6
      - an eleventh finger of Moutp and Moutn, so the 1:10 copy holds over
        corners
-   * - input pair
+   * - input stage
      - 500/1, 100 µA
-     - 80/1 in 8 fingers, 40 µA tail
-     - gm 380 µS at 22 µA, gm1/(2π·Cc) near 27 MHz at tt
+     - 80/1 pair in 8 fingers, 40 µA tail, folded into 40 µA sinks with a
+       cascoded pMOS load
+     - gm 370 µS at 20 µA, gm1/(2π·Cc) near 27 MHz at tt, and the fold
+       near 0.17 V keeps the pair's V_SD at 0.05 V
    * - R, R'
      - 25 kΩ each
      - rppd, R = 200 kΩ, R' = 378 kΩ plus trim
@@ -389,20 +460,20 @@ loop sets Ir' = (V_XQ − V_YQ)/R'. The changes are listed below.
 
 The output pair carries ten times the replica current, set by V_AB = R·Ir =
 V_XQ − V_YQ. R' is 15 1/8 units of 25 kΩ plus the code in steps of 1/8 unit,
-so code 8 gives the nominal R', and a step moves the current by about 1.9 µA
+so code 8 gives the nominal R', and a step moves the current by about 1.6 µA
 at tt. The production routine (``isebuf/trim.py``) runs at 27 °C and 1.2 V.
 It measures the supply current drawn from vdd and vddo at each of the 16
-codes, subtracts 75.3 µA and picks the code whose estimate is nearest 100
+codes, subtracts 132.5 µA and picks the code whose estimate is nearest 100
 µA. The constant is the current of every branch but the output pair at tt,
-27 °C, 1.2 V and code 8, including the 0.3 µA of the enable cell's bias
-detector. The routine refuses a curve that does not rise with
-the code. The 10 µA of ibias comes from the tester's own source and is not
-part of the supply current.
+27 °C, 1.2 V and code 8. It includes the folded-cascode first stage (about
+100 µA) and the 0.3 µA of the enable cell's bias detector. The routine
+refuses a curve that does not rise with the code. The 10 µA of ibias comes
+from the tester's own source and is not part of the supply current.
 
 The held current at each corner, with the code that the routine picked at 27
-°C and 1.2 V on that process, is given below (sign-off run at commit
-a42bf5f, extracted). The estimate error is the routine's estimate less
-I(vddo) at the chosen code.
+°C and 1.2 V on that process, is given below (iq bench of the range-end run,
+extracted). The estimate error is the routine's estimate less I(vddo) at the
+chosen code.
 
 The codes and currents are listed below.
 
@@ -417,50 +488,65 @@ The codes and currents are listed below.
      - I(vddo) at code 8 (µA)
    * - tt
      - 8
-     - +0.01
-     - 100.6
-     - 100.6
+     - −0.05
+     - 99.4
+     - 99.4
    * - ss_hot
-     - 12
-     - −1.75
-     - 101.1
-     - 97.5
+     - 15
+     - −4.22
+     - 101.0
+     - 96.2
    * - ss_cold
-     - 12
-     - −1.75
-     - 95.5
-     - 92.9
+     - 15
+     - −4.22
+     - 95.7
+     - 92.6
    * - ff_hot
-     - 5
-     - +2.12
-     - 111.6
-     - 118.3
+     - 4
+     - +4.44
+     - 103.4
+     - 113.6
    * - ff_cold
-     - 5
-     - +2.12
-     - 97.5
-     - 106.4
+     - 4
+     - +4.44
+     - 93.7
+     - 105.1
 
-The current against code at each corner is shown in
-``doc/quiescent_current_trim_codes.png`` (same run). The code steps at the
-corners run from 0.39 µA to 4.8 µA. The routine picks the code at 27 °C and
-1.2 V, so the current held at a hot or cold corner moves away from 100 µA
-with temperature and supply, by up to 12 µA at ff_hot.
+The held current stays within 85 µA to 115 µA at every corner. The estimate
+error is the current of the other branches at 27 °C less 132.5 µA, and that
+current follows the process. The stretch row on the error, with its budget
+of ±3 µA, is therefore missed at −4.22 µA on ss and +4.44 µA on ff. The
+routine picks code 15, the top of the range, on ss, where the output current
+alone would give code 12, and code 4 on ff in place of 6. The schematic run
+of section 4 reads −4.24 µA and +4.42 µA. The constant was 75.3 µA before
+the folded-cascode stage, and the errors were −1.75 µA and +2.12 µA then
+(sign-off run at commit a42bf5f).
+
+The code steps at the corners run from 0.41 µA to 4.05 µA in the range-end
+run. The routine picks the code at 27 °C and 1.2 V, so the current held at a
+hot or cold corner moves away from 100 µA with temperature and supply, by up
+to 6.3 µA at ff_cold.
+
+The plot of current against code, ``doc/quiescent_current_trim_codes.png``,
+shows the range-end run (plotted at commit 9757b34).
 
 .. image:: quiescent_current_trim_codes.png
    :width: 600px
 
 At tt with code 8 held, the current was 98.9 µA at −10 °C, 100.6 µA at 27 °C
 and 105.5 µA at 105 °C (``signoff sim signoff/isebuf.toml iq --corner tt
---at temp=-10,105`` at commit c3b1f8f, extracted, before the enable cell).
+--at temp=-10,105`` at commit c3b1f8f, extracted, before the enable cell and
+the folded-cascode first stage). This sweep has not been repeated on the
+present circuit.
 
 7. Spread before and after trim
 -------------------------------
 
 The iq bench was run with 30 fixed-seed mismatch samples at tt (``make
-mismatch``, ``doc/mismatch.rst``, extracted assembly, commit 5fb7f83). Each
-sample is trimmed by the production routine at 27 °C and 1.2 V. The spread
-before and after trim is given below.
+mismatch``, ``doc/mismatch.rst``, extracted assembly, run at commit cbab594,
+which holds the circuit of commit 3ca13f3). Each sample is trimmed by the
+production routine at 27 °C and 1.2 V. The spread before and after trim is
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -470,22 +556,24 @@ before and after trim is given below.
      - range over 30 samples
      - σ
    * - current at code 8, before trim
-     - 94.1 µA to 113.7 µA
-     - 4.97 µA
+     - 85.8 µA to 111.2 µA
+     - 5.69 µA
    * - held current after trim
-     - 97.7 µA to 102.6 µA
-     - 1.44 µA
+     - 94.0 µA to 103.1 µA
+     - 2.41 µA
    * - chosen code
-     - 0 to 11
-     - 2.51
+     - 1 to 15
+     - 4.13
    * - estimate error
-     - −2.56 µA to +1.93 µA
-     - 1.25 µA
+     - −5.17 µA to +5.56 µA
+     - 2.54 µA
 
-The record before the enable cell (commit b14b6b3) gave σ 5.95 µA at
-code 8. The extracted devices are numbered afresh when cells are added, so
-a sample draws other mismatch for the same device, and the two records are
-two draws of 30 samples.
+The record before the folded-cascode first stage (commit 5fb7f83) gave σ
+4.97 µA at code 8, 1.44 µA after trim and 1.25 µA for the estimate error.
+The estimate error now spreads about twice as wide, and the trimmed σ
+exceeds the 1.6 µA code step at tt. The extracted devices are numbered afresh
+when cells change, so a sample draws other mismatch for the same device,
+and the two records are two draws of 30 samples.
 
 8. Offset
 ---------
@@ -504,21 +592,22 @@ schematic. Both runs are given below.
      - mean ± 3σ (mV)
      - samples
    * - schematic (specification's row)
-     - +0.02
-     - 1.38
-     - −4.13 to +4.17
-     - −3.14 to +3.18
+     - −1.03
+     - 0.99
+     - −4.00 to +1.95
+     - −3.61 to +0.72
    * - extracted assembly
-     - −0.38
-     - 0.93
-     - −3.17 to +2.42
-     - −2.13 to +1.92
+     - −0.93
+     - 0.78
+     - −3.27 to +1.42
+     - −2.51 to +0.56
 
 The schematic run is ``signoff sim signoff/isebuf.toml offset --schematic``
-at commit e963027 and the extracted run is the sign-off run at commit
-a42bf5f, on the same circuit. The limit is ±9 mV at 3σ.
+and the extracted run is the range-end run, both on the circuit of commit
+3ca13f3. The limit is ±9 mV at 3σ.
 
-The histogram of the extracted samples is ``doc/offset_histogram.png``.
+The histogram ``doc/offset_histogram.png`` shows the extracted samples of
+the range-end run (plotted at commit 9757b34).
 
 .. image:: offset_histogram.png
    :width: 600px
@@ -528,10 +617,14 @@ The histogram of the extracted samples is ``doc/offset_histogram.png``.
 
 The follower's loop gain is taken by double injection between out and inn,
 at code 8, with the input at both ends of its range and at 0.25 V (``make
-levels``, ``doc/levels.rst``, on the extracted assembly with the enable
-cell). No row is taken at 0.05 V. There Moutn's V_DS equals the output and
-falls below its saturation voltage, so the gain drops, and the follower
-error over the whole range stays within the 9 mV limit (section 4).
+levels``, ``doc/levels.rst``, run at commit 3ca13f3 on the extracted
+assembly). Its figures at 0.05 V and 0.35 V are those of the range-end rows
+of section 4. At 0.05 V Moutn's V_DS equals the output and falls below its
+saturation voltage, so the output stage's own gain is about 1 and the loop
+gain is gm1·R_Y. The DC gain there is 38.2 dB to 51.6 dB and the crossing
+7.7 MHz to 14.9 MHz, both under their limits at every corner and both in the
+pending list (notes, sections 22 and 23). The follower error over the whole
+range stays within 2.06 mV against the 9 mV limit (section 4).
 
 The figures are listed below.
 
@@ -546,82 +639,83 @@ The figures are listed below.
      - phase margin (°)
    * - tt
      - 0.05
-     - 32.0
-     - 11.5
-     - 84.4
+     - 47.1
+     - 11.6
+     - 81.5
    * - tt
+     - 0.25
+     - 69.0
+     - 24.0
+     - 76.8
+   * - tt
+     - 0.35
+     - 69.6
+     - 24.2
+     - 77.2
+   * - ss_hot
+     - 0.05
+     - 43.4
+     - 7.7
+     - 82.7
+   * - ss_hot
+     - 0.25
+     - 65.8
+     - 17.6
+     - 79.5
+   * - ss_hot
+     - 0.35
+     - 66.6
+     - 17.8
+     - 80.0
+   * - ss_cold
+     - 0.05
+     - 51.6
+     - 13.0
+     - 84.7
+   * - ss_cold
+     - 0.25
+     - 72.2
+     - 25.5
+     - 82.5
+   * - ss_cold
+     - 0.35
+     - 72.7
+     - 25.6
+     - 83.1
+   * - ff_hot
+     - 0.05
+     - 38.2
+     - 8.9
+     - 80.0
+   * - ff_hot
      - 0.25
      - 62.5
-     - 24.4
-     - 78.0
-   * - tt
-     - 0.35
-     - 64.5
-     - 24.8
-     - 78.2
-   * - ss_hot
-     - 0.05
-     - 17.5
-     - 6.3
-     - 93.5
-   * - ss_hot
-     - 0.25
-     - 60.1
-     - 18.1
-     - 80.5
-   * - ss_hot
-     - 0.35
-     - 62.3
-     - 18.4
-     - 80.7
-   * - ss_cold
-     - 0.05
-     - 32.1
-     - 10.8
-     - 88.5
-   * - ss_cold
-     - 0.25
-     - 63.3
-     - 25.7
-     - 83.8
-   * - ss_cold
-     - 0.35
-     - 65.6
-     - 26.0
-     - 83.9
+     - 21.3
+     - 70.7
    * - ff_hot
+     - 0.35
+     - 63.5
+     - 21.6
+     - 71.0
+   * - ff_cold
      - 0.05
-     - 23.8
-     - 9.8
-     - 84.3
-   * - ff_hot
+     - 47.9
+     - 14.9
+     - 79.2
+   * - ff_cold
      - 0.25
-     - 58.8
-     - 22.1
+     - 69.7
+     - 29.3
      - 72.1
-   * - ff_hot
-     - 0.35
-     - 60.5
-     - 22.5
-     - 72.2
-   * - ff_cold
-     - 0.05
-     - 36.0
-     - 15.4
-     - 81.2
-   * - ff_cold
-     - 0.25
-     - 63.2
-     - 29.5
-     - 73.6
    * - ff_cold
      - 0.35
-     - 65.1
-     - 30.0
-     - 73.7
+     - 70.3
+     - 29.6
+     - 72.4
 
-The loop gain and phase at codes 0 and 15 over the five corners are shown in
-``doc/loop_gain_codes_0_15.png`` (sign-off run at commit a42bf5f).
+The plot of loop gain and phase at codes 0 and 15 over the five corners,
+``doc/loop_gain_codes_0_15.png``, shows the range-end run (plotted at commit
+9757b34).
 
 .. image:: loop_gain_codes_0_15.png
    :width: 600px
@@ -631,17 +725,11 @@ The loop gain and phase at codes 0 and 15 over the five corners are shown in
 
 The follower steps from 0.15 V to 0.35 V and back through 1 kΩ with 1 ns
 edges. The settling time is the later of the two edges to 0.1 % of the step.
-``doc/follower_step_settling.png`` draws the rising and the falling edge at
-every corner, the output above and its error to the final value below, and
-labels each edge with its own settling time. The peak and lowest currents
-of the output devices over both edges are read at the vddo and vsso pins. The
-start-up bench ramps the supply over 1 µs with the bias source switched on
-with it. Start-up ends when the output and I(vddo) have settled and V(x) −
-V(y) has reached the value that V1 − V2 and the trimmed R'/R set. All
-figures are from the sign-off run at commit a42bf5f, extracted.
-
-.. image:: follower_step_settling.png
-   :width: 600px
+The peak and lowest currents of the output devices over both edges are read
+at the vddo and vsso pins. The start-up bench ramps the supply over 1 µs
+with the bias source switched on with it. Start-up ends when the output and
+I(vddo) have settled and V(x) − V(y) has reached the value that V1 − V2 and
+the trimmed R'/R set. All figures are from the range-end run, extracted.
 
 The settling and start-up figures are listed below.
 
@@ -656,42 +744,92 @@ The settling and start-up figures are listed below.
      - start-up (µs)
      - peak I(vddo) at start-up (µA)
    * - tt
-     - 47.6
-     - 47.8
-     - 170 / 170
-     - 3.51
-     - 583
+     - 48.2
+     - 48.6
+     - 164 / 175
+     - 3.45
+     - 478
    * - ss_hot
-     - 64.1
-     - 53.9
-     - 155 / 154
+     - 65.4
+     - 51.0
+     - 153 / 156
      - 4.09
-     - 288
+     - 234
    * - ss_cold
-     - 56.5
-     - 40.5
-     - 164 / 170
-     - 4.56
-     - 216
+     - 56.9
+     - 43.2
+     - 158 / 167
+     - 4.82
+     - 175
    * - ff_hot
-     - 36.5
-     - 67.7
-     - 183 / 181
-     - 2.83
-     - 1020
+     - 39.8
+     - 61.7
+     - 176 / 182
+     - 2.78
+     - 789
    * - ff_cold
-     - 36.2
-     - 47.5
-     - 182 / 184
-     - 2.95
-     - 1154
+     - 36.4
+     - 50.3
+     - 174 / 190
+     - 2.91
+     - 944
+
+The bench ``settle_ends`` steps into both ends of the input range, each step
+to 0.1 % of its own size, and the row takes the slowest of the four. The
+two steps that end at the bottom of the range are the slowest at every
+corner, because the loop gain and the crossing are lowest there (section
+9). The figures of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - 0.35 V to 0.05 V (ns)
+     - 0.05 V to 0.35 V (ns)
+     - 0.35 V to 0.34 V (ns)
+     - 0.05 V to 0.06 V (ns)
+   * - tt
+     - 73.2
+     - 54.0
+     - 45.0
+     - 72.3
+   * - ss_hot
+     - 105.6
+     - 71.3
+     - 62.0
+     - 109.9
+   * - ss_cold
+     - 77.1
+     - 62.7
+     - 54.0
+     - 74.6
+   * - ff_hot
+     - 80.8
+     - 45.9
+     - 35.0
+     - 102.5
+   * - ff_cold
+     - 55.6
+     - 41.5
+     - 33.2
+     - 52.9
+
+The plot ``doc/follower_step_settling.png`` draws the rising and the falling
+edge of the 0.15 V to 0.35 V step at every corner, the output above and its
+error to the final value below, with each edge's own settling time, from
+the range-end run (plotted at commit 9757b34).
+
+.. image:: follower_step_settling.png
+   :width: 600px
 
 The pin currents include the capacitive current of the devices' own
 junctions. The pins diagnostic (``make diagnostics``, schematic, tt, commit
-e963027) compares pin and drain currents over both steps. They differ by up
-to 7.33 µA (Moutp) and 3.17 µA (Moutn) near the edges, and the lowest drain
-current is 46.05 µA against 46.0 µA from the pins in the schematic's settle
-run.
+e963027, before the folded-cascode first stage) compared pin and drain
+currents over both steps. They differed by up to 7.33 µA (Moutp) and
+3.17 µA (Moutn) near the edges, and the lowest drain current was 46.05 µA
+against 46.0 µA from the pins in that commit's schematic settle run. This
+diagnostic has not been repeated on the present circuit.
 
 11. Supply rejection and noise
 ------------------------------
@@ -703,8 +841,8 @@ estimate from ``.noise``. The model bench checks at each corner that a lone
 rppd gives its full thermal noise (ratio 1.000 at all five corners). The 1
 kΩ source resistor is left out of the figure.
 
-The figures below are from the sign-off run at commit a42bf5f, extracted.
-The integrated noise covers 100 Hz to 10 MHz.
+The figures below are from the range-end run, extracted. The integrated
+noise covers 100 Hz to 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -718,40 +856,42 @@ The integrated noise covers 100 Hz to 10 MHz.
      - at 1 MHz
      - integrated (µV rms)
    * - tt
-     - 29.6
-     - 65.8
-     - 183
-     - 23.3
-     - 15.6
-     - 48.9
+     - 30.2
+     - 51.1
+     - 235
+     - 29.5
+     - 19.5
+     - 61.8
    * - ss_hot
-     - 29.6
-     - 63.4
-     - 208
-     - 27.1
-     - 18.4
-     - 58.5
+     - 30.5
+     - 46.3
+     - 283
+     - 35.7
+     - 23.6
+     - 75.5
    * - ss_cold
-     - 31.7
-     - 65.5
-     - 179
-     - 21.9
-     - 13.8
-     - 44.1
+     - 33.2
+     - 49.2
+     - 215
+     - 26.6
+     - 17.1
+     - 54.7
    * - ff_hot
-     - 29.0
-     - 54.1
-     - 192
-     - 26.1
-     - 18.6
-     - 57.9
+     - 29.1
+     - 53.6
+     - 280
+     - 35.7
+     - 24.2
+     - 76.1
    * - ff_cold
-     - 30.7
-     - 67.3
-     - 168
-     - 21.4
-     - 14.2
-     - 44.6
+     - 31.1
+     - 54.6
+     - 212
+     - 26.6
+     - 17.7
+     - 55.9
+
+PSRR at 1 MHz misses its 30 dB stretch limit at ff_hot alone.
 
 12. Model
 ---------
@@ -766,9 +906,9 @@ noise, large step, trim sweep) and compares its 0.1 % settling time with the
 transistors' step. The THD is that of a 10 kHz sine of 0.2 Vpp around 0.2 V
 through the transfer curve and the finite loop gain.
 
-The fitted figures of the sign-off run at commit a42bf5f are listed below. A
-negative zero lies in the left half-plane. The settling times are the later
-edge of each step, and the agreement is the worse edge.
+The fitted figures of the range-end run are listed below. A negative zero
+lies in the left half-plane. The settling times are the later edge of each
+step, and the agreement is the worse edge.
 
 .. list-table::
    :header-rows: 1
@@ -786,72 +926,72 @@ edge of each step, and the agreement is the worse edge.
      - agreement (%)
      - THD (dB)
    * - tt
-     - 62.5
-     - 17.5
-     - 180
-     - −497
-     - 19.1 / 18.5
-     - 23.2 / 85.4
-     - 24.4 / 78.0
-     - 46.1 / 47.7
-     - 3.6
-     - −72.5
+     - 69.0
+     - 8.09
+     - 193
+     - −10200
+     - 16.4 / 18.3
+     - 22.7 / 83.4
+     - 24.0 / 76.8
+     - 46.4 / 48.3
+     - 5.1
+     - −73.9
    * - ss_hot
-     - 60.1
-     - 17.2
-     - 182
-     - −740
-     - 17.3 / 16.1
-     - 17.4 / 85.9
-     - 18.1 / 80.5
-     - 61.3 / 63.7
-     - 3.7
-     - −60.2
+     - 65.8
+     - 8.71
+     - 171
+     - +1890
+     - 14.6 / 15.0
+     - 16.8 / 83.9
+     - 17.6 / 79.5
+     - 61.8 / 65.6
+     - 6.1
+     - −66.8
    * - ss_cold
-     - 63.3
-     - 15.6
-     - 19.5
-     - −18.9
-     - 17.7 / 17.5
-     - 23.3 / 90.9
-     - 25.7 / 83.8
-     - 55.0 / 56.5
-     - 2.6
-     - −58.9
+     - 72.2
+     - 5.54
+     - 39.1
+     - −36.8
+     - 15.3 / 17.2
+     - 23.0 / 91.6
+     - 25.5 / 82.5
+     - 54.6 / 57.1
+     - 4.4
+     - −76.3
    * - ff_hot
-     - 58.8
-     - 25.6
-     - 162
-     - +117
-     - 18.3 / 16.8
-     - 22.6 / 71.2
-     - 22.1 / 72.1
-     - 36.2 / 36.5
-     - 2.9
-     - −61.7
+     - 62.5
+     - 16.0
+     - 166
+     - +102
+     - 15.9 / 16.7
+     - 21.7 / 70.6
+     - 21.3 / 70.7
+     - 37.8 / 39.8
+     - 6.0
+     - −67.3
    * - ff_cold
-     - 63.2
-     - 19.9
-     - 186
-     - +2100
-     - 20.1 / 19.7
-     - 28.5 / 80.6
-     - 29.5 / 73.6
-     - 34.9 / 36.2
-     - 3.9
-     - −79.3
+     - 69.7
+     - 9.28
+     - 210
+     - +449
+     - 17.8 / 20.1
+     - 28.0 / 78.8
+     - 29.3 / 72.1
+     - 35.3 / 36.5
+     - 5.4
+     - −78.8
 
-The agreement holds within 3.9 % at every corner, against the
+The agreement holds within 6.1 % at every corner, against the
 specification's 10 %. The model's phase margin less the transistors' runs
-from −0.9° (ff_hot) to +7.4° (tt). At ss_cold the fit places p2 and the zero
-close together near 19 MHz, where they nearly cancel. The THD stretch row is met
-at tt, ss_hot, ff_hot and ff_cold and missed at ss_cold (−58.9 dB). The
-figure there follows the curvature of the static transfer curve from the DC
-sweep, and a polynomial fit in place of the spline gives the same value.
+from −0.1° (ff_hot) to +9.1° (ss_cold). At ss_cold the fit places p2 and the
+zero close together near 38 MHz, where they nearly cancel. The THD stretch
+row is met at every corner, with −66.8 dB at worst (ss_hot).
 
-Outside CI, ``make agreement`` (``doc/agreement.rst``, commit 62b8160)
-moves the area of Cc by ±10 % in the
-schematic and layout of copies and reruns the model bench at tt and ff_cold.
+Outside CI, ``make agreement`` (``doc/agreement.rst``, run at commit
+cbab594, which holds the circuit of commit 3ca13f3) moves the area of Cc by
+±10 % in the schematic and layout of copies and reruns the model bench at
+tt and ff_cold on their extraction. The agreement of each case is given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -861,22 +1001,21 @@ schematic and layout of copies and reruns the model bench at tt and ff_cold.
      - tt (%)
      - ff_cold (%)
    * - default Cc
-     - 3.62
-     - 3.95
+     - 5.10
+     - 5.44
    * - Cc + 10 %
-     - 3.61
-     - 3.20
+     - 5.29
+     - 5.08
    * - Cc − 10 %
-     - 4.64
-     - 17.95
+     - 5.18
+     - 25.55
 
 The case with Cc 10 % smaller at ff_cold misses the 10 % agreement. There
-the transistors settle in 29.5 ns and the model in 24.4 ns (13.33 % in
-the record before the enable cell, commit b14b6b3). The loop's step
-has a slow low-level tail that two poles and a zero do not reproduce, and
-other fit weights and starting points did not close the gap. The
-specification's row is taken on the design as drawn, where it is met at
-every corner, and this case is kept as a listed miss.
+the transistors settle in 30.0 ns and the model in 23.1 ns. The record
+before the folded-cascode first stage (commit 62b8160) missed in the same
+case with 17.95 %. The specification's row is taken on the design as
+drawn, where it is met at every corner, and this case is kept as a listed
+miss.
 
 13. Power-down and safe state
 -----------------------------
@@ -925,34 +1064,46 @@ The safe-state devices are listed below.
    * - Mpc
      - bias
      - pMOS 1u/0.4u
-     - pbias to vdd, so the input tail, I2 and the DA tail are off
+     - pbias to vdd, so the input tail, Mvb, I2 and the DA tail are off
    * - Mnc
      - bias
      - nMOS 1u/0.4u, gate at enb
      - nbias to vss with en low, where the ibias current then returns
+   * - MCQ
+     - input
+     - pMOS 1u/0.4u
+     - pcas to vdd, so the load cascodes Mq1 and Mq2 cut the load off
+   * - MSP
+     - input
+     - nMOS 1u/0.4u
+     - opens the pcas bias branch
+
+In the input cell only pcas is clamped, which cuts the load off. The load
+gate gp is left free, because a clamp there moved leakage into Mn1 and Mf1
+at ff_hot (notes, section 21).
 
 The two series switches in R have half the resistance of their twin in
 R', as R has half that of R', so V_AB = V_XQ − V_YQ holds with both in the
 strings. The switches diagnostic (schematic, commit e963027) reads the
 series pair at 0.504 to 0.517 of the twin over the five corners, against
 R/R' of 0.496 at code 8, and the pair at 379 Ω to 1.32 kΩ, under 0.7 % of
-R. The extracted capacitance on X rose by 2.7 fF and on Y by 3.4 fF against
-the assembly without the safe state (``signoff extract
-signoff/isebuf_open.toml`` at commits b9b6bf0 and e963027). Against the
-sign-off run at commit c3b1f8f, the worst unity-gain frequency moved from
-17.97 MHz to 17.95 MHz and the worst phase margin from 69.2° to 69.0°.
+R. When the safe state was added, before the folded-cascode first stage,
+the extracted capacitance on X rose by 2.7 fF and on Y by 3.4 fF against
+the assembly without it (``signoff extract
+signoff/isebuf_open.toml`` at commits b9b6bf0 and e963027). Between the
+sign-off runs at commits c3b1f8f and a42bf5f, the worst unity-gain
+frequency moved from 17.97 MHz to 17.95 MHz and the worst phase margin from
+69.2° to 69.0°.
 
-The power-down figures are listed below, extracted. The power-down rows are
-from the sign-off run of CI at commit 40d427f and the others from the
-sign-off run at commit a42bf5f, whose figures the later run repeats. The
-supply current with en low is the highest over the output held at 0.05 V,
-0.25 V and 0.35 V, 5 µs to 20 µs after en falls from normal operation, and
-the output leakage is the pin current with the output forced to 0.05 V and
-0.35 V. The bench then repeats both with en low from the start of the run,
-and each row takes the higher of the two. The current in R is taken from
-its drop at the nominal 200 kΩ. Wake-up is timed from en rising, 20 µs
-after the supply, until the output stays within 0.1 % of its 0.25 V and
-I(vddo) within 2 %, with the final state checked as in the start-up row.
+The power-down figures are listed below, from the range-end run,
+extracted. The supply current with en low is the highest over the output
+held at 0.05 V, 0.25 V and 0.35 V, 5 µs to 20 µs after en falls from normal
+operation, and the output leakage is the pin current with the output forced
+to 0.05 V and 0.35 V. The bench then repeats both with en low from the start
+of the run, and each row takes the higher of the two. The current in R is
+taken from its drop at the nominal 200 kΩ. Wake-up is timed from en rising,
+20 µs after the supply, until the output stays within 0.1 % of its 0.25 V
+and I(vddo) within 2 %, with the final state checked as in the start-up row.
 
 .. list-table::
    :header-rows: 1
@@ -965,17 +1116,17 @@ I(vddo) within 2 %, with the final state checked as in the start-up row.
      - ff_hot
      - ff_cold
    * - supply current, en low (µA), ≤ 1
-     - 0.008
-     - 0.059
+     - 0.010
+     - 0.062
      - 0.002
-     - 0.425
-     - 0.009
+     - 0.472
+     - 0.013
    * - output leakage, en low (µA), ≤ 1
-     - 0.005
-     - 0.030
-     - 0.0003
-     - 0.387
-     - 0.004
+     - 0.003
+     - 0.017
+     - 0.0002
+     - 0.240
+     - 0.002
    * - current in R, en low (nA)
      - 0.99
      - 6.7
@@ -983,17 +1134,17 @@ I(vddo) within 2 %, with the final state checked as in the start-up row.
      - 89.9
      - 0.70
    * - wake-up (µs), ≤ 5
-     - 3.49
-     - 3.68
-     - 4.29
-     - 3.13
-     - 3.18
+     - 3.40
+     - 3.69
+     - 4.65
+     - 3.06
+     - 3.12
    * - peak I(vddo) in the wake-up (µA)
-     - 272
-     - 138
-     - 138
-     - 571
-     - 644
+     - 229
+     - 127
+     - 135
+     - 468
+     - 539
    * - I(vddo), bias absent (µA), ≤ 10
      - 0.0003
      - 0.0059
@@ -1001,23 +1152,23 @@ I(vddo) within 2 %, with the final state checked as in the start-up row.
      - 0.054
      - 0.0002
    * - supply current, bias absent (µA)
-     - 0.019
-     - 0.065
+     - 0.026
+     - 0.077
      - 0.020
-     - 0.353
-     - 0.017
+     - 0.404
+     - 0.024
    * - start-up once the bias arrives (µs), ≤ 10
-     - 3.14
-     - 3.43
-     - 3.83
-     - 2.69
-     - 2.75
+     - 3.07
+     - 3.38
+     - 4.08
+     - 2.63
+     - 2.70
    * - follower error, disabled buffer on the output (mV), ≤ 9
-     - 0.30
-     - 0.84
-     - 1.72
-     - 3.29
-     - 0.21
+     - 0.88
+     - 0.41
+     - 0.08
+     - 2.06
+     - 1.21
 
 With the bias missing the detector holds on low, so the buffer sits in the
 same safe state as with en low while the supply is up. The start-up bench
@@ -1031,25 +1182,30 @@ Several buffers can drive one sampling node of the telemetry ADC, with one
 enabled at a time. The shared-output bench puts a disabled buffer, its
 input at the other end of the range, on the output of an enabled follower,
 and the follower error over 0.05 V to 0.35 V is the same as the single
-buffer's within 0.01 mV.
+buffer's within 0.01 mV in the range-end run.
 
 14. Layout
 ----------
 
-``isebuf_open`` is 147.9 µm by 205.9 µm (30,464 µm² as the sign-off reports
-it) and is shown in ``doc/layout_isebuf_open.png``. Its script
-``layout/isebuf_open.tcl`` places the seven drawn leaves and wires them with
-straight wires and vias. The enable cell sits above the replica, and en,
-enb, on and off run through the channel between the replica and the
-battery, on to the top edge of the bias cell and to the battery's right
-edge. Power runs as a vss grid on TopMetal1 and a vdd
-strap on TopMetal2, and out, vddo and vsso are 2 µm or wider on Metal5. R,
-R' and the two Ir source pairs are placed in common centroid in the battery
-cell, and the input pair and its mirror are drawn ABBA with dummies. The
-leaves are listed below with their own rows.
+``isebuf_open`` is 147.55 µm by 241.64 µm (35,654 µm² as the sign-off
+reports it). Its script ``layout/isebuf_open.tcl`` places the seven drawn
+leaves and wires them with straight wires and vias. The enable cell sits
+above the replica, and en, enb, on and off run through the channel between
+the replica and the battery, on to the top edge of the bias cell and to the
+battery's right edge. Power runs as a vss grid on TopMetal1 and a vdd strap
+on TopMetal2, and out, vddo and vsso are 2 µm or wider on Metal5. R, R' and
+the two Ir source pairs are placed in common centroid in the battery cell.
+In the input cell the pair, interleaved ABBA with dummies, is placed between
+the tail units, the load and cascode pairs are interleaved, and the two rows
+of fold sinks mirror each other, so Mf1 and Mf2 share one centroid.
+
+The plot ``doc/layout_isebuf_open.png`` shows the assembly of commit
+9757b34, with the redrawn input cell at the top left.
 
 .. image:: layout_isebuf_open.png
    :width: 600px
+
+The leaves are listed below with their area and their own rows.
 
 .. list-table::
    :header-rows: 1
@@ -1062,7 +1218,7 @@ leaves are listed below with their own rows.
      - 210
      - bias current at which the detector releases
    * - isebuf_input
-     - 2607
+     - 4522
      - first-stage gain, tail current
    * - isebuf_bias
      - 2321
@@ -1080,17 +1236,29 @@ leaves are listed below with their own rows.
      - 3875
      - Cc and Cb seen from y
    * - isebuf_open
-     - 30464
+     - 35654
      - replica loop phase margin at code 8
 
-Each configuration passes DRC with the kit's KLayout deck, LVS and its rows
-at tt and two extreme corners of its own. ``isebuf/rules.py`` measures two of the kit's
-rules again on every drawn cell in CI. Every part of an N+ area outside a
-well must lie within 20 µm of a substrate tie (LU.b, worst 10.7 µm in the
-assembly). The space beside a wide line must be 0.22 µm on Metal1 (wider
-than 0.3 µm) and 0.24 µm on Metal2 to Metal5 (wider than 0.39 µm) over a run
-above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2
-(wider than 5 µm, run above 50 µm). The assembly has no violation.
+isebuf_input is 52.2 µm by 86.7 µm. Each configuration passes DRC with the
+kit's KLayout deck, LVS and its rows at tt and two extreme corners of its
+own. The three redrawn cells were run again in their own configurations on
+the layouts of commit a8e509a (SIGNOFF PASS). There isebuf_input reads a
+first-stage gain of 40.8 dB to 45.3 dB (39 dB to 51 dB) and a tail current
+of 39.6 µA to 40.4 µA (36 µA to 44 µA), isebuf_output a ratio I(Moutp)/I(M1)
+of 10.37 to 10.88 (9.8 to 11.4), and isebuf_open a replica margin of 60.9°
+at worst (ff_cold, at least 55°). Every configuration, the four unchanged
+leaves among them, ends SIGNOFF PASS in the CI run at commit 905f04c.
+
+``isebuf/rules.py`` measures two of the kit's rules again on every drawn
+cell in CI. Every part of an N+ area outside a well must lie within 20 µm of
+a substrate tie (LU.b). The space beside a wide line must be 0.22 µm on
+Metal1 (wider than 0.3 µm) and 0.24 µm on Metal2 to Metal5 (wider than 0.39
+µm) over a run above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm
+on TopMetal2 (wider than 5 µm, run above 50 µm). Run on the built layouts of
+the three redrawn cells (``python3 -m isebuf.rules`` at commit 3ca13f3), the
+script finds no violation, and the worst LU.b distance is 15.7 µm in both
+isebuf_input and the assembly. In the CI run at commit 905f04c the script
+finds all 8 drawn cells clean.
 
 15. Verification
 ----------------
@@ -1098,10 +1266,16 @@ above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2
 CI (``.ci/run``) installs the Python packages, builds every netlist and
 layout from source, runs the tests and the rule script, and runs ``signoff
 run`` on every configuration in ``signoff/``. On a clean clone of commit
-40d427f with an empty HOME it took 497 s on this machine, with 164 tests
-passed, no rule broken in the 8 drawn cells and SIGNOFF PASS from all 9
-configurations. Four planted faults are applied to copies by the sign-off
-and must each fail a row. The figures below are from that run.
+905f04c with an empty HOME it took 1006 s on this machine, with 217 tests
+passed and no rule broken in the 8 drawn cells. ``signoff run
+signoff/isebuf.toml`` ended SIGNOFF OPEN on the two range-end rows of the
+pending list, with every other row met and the figures of the range-end
+run repeated, and the other eight configurations ended SIGNOFF PASS.
+
+Four planted faults are applied to copies by the sign-off and must each
+fail a row. The first three were caught in the range-end run, as listed
+below, and all four again in the CI run at commit 905f04c. The fourth
+belongs to the battery's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -1116,11 +1290,12 @@ and must each fail a row. The figures below are from that run.
      - start-up row, every corner
    * - comp_zero_resistor_shorted
      - Cc returned straight to Y, Rz shorted in schematic and layout
-     - model phase margin row (46.2° to 53.1° against 55°)
+     - model phase margin row (44.5° to 52.2° against 55°)
    * - x_clamp_wrong_polarity
      - the X clamp's gate on off in place of on, in the battery's
        schematic and layout
-     - power-down supply row (6299 µA at ff_hot, over 1 µA at every corner)
+     - power-down supply row (6299 µA at ff_hot, 66.6 µA or more at every
+       corner)
    * - battery_link_missing
      - one series link of the R and R' array left out of the layout script
      - LVS of the battery cell
