@@ -32,6 +32,11 @@ The runs are named as follows.
   follower error by 0.05 mV and the model's phase margin fell by 0.4°,
   and the upper 3σ bound of the offset moved from +3.30 mV to +2.42 mV.
   Every other worst figure moved by less than 0.3 units of its row.
+* The range-end run is the same command on the circuit of commit 3ca13f3,
+  after the folded-cascode first stage was drawn. It ran before the
+  pending list was written, so it ended SIGNOFF FAIL on exactly the two
+  range-end rows that the list now holds, and every other row and all
+  three planted faults passed.
 * The leaf run is the earlier sign-off run at commit 5688259, in which each
   leaf was simulated from its own extraction with estimated wiring between
   the cells.
@@ -267,11 +272,20 @@ The runs are named as follows.
        frequency 6.4 MHz, because Moutn is in triode and the pair leaves
        saturation.
      - serious
-     - Not taken yet. The planned fix is a folded-cascode first stage
-       with cascode compensation and Moutn sized from the Y floor.
-     - Open. Failing case from the review runs on the assembled
-       extraction at commit b9b6bf0. No row is taken at 0.05 V or
-       0.35 V yet.
+     - The first stage is a folded cascode: the pair folds into sinks
+       near 0.17 V, so it keeps its V_SD at 0.05 V, and NMOS cascodes with
+       a cascoded pMOS load give Y a few hundred kΩ even with Moutn in
+       triode. Moutn runs on 2.0 µm fingers to keep Y above the fold
+       floor at ff_hot.
+     - Done for the settling. The bench ``settle_ends`` steps 0.35 V to
+       0.05 V, 0.05 V to 0.35 V and 10 mV at each end, each to 0.1 % of
+       its own step (row settling_range_ends, at most 150 ns), and the
+       openloop bench takes the gain, crossing and margin at 0.05 V and
+       0.35 V (rows dc_gain_range_ends, unity_gain_frequency_range_ends,
+       phase_margin_range_ends). Range-end run: worst settling 109.9 ns
+       (ss_hot) and margin 71.0°, met. The DC gain at 0.05 V (38.2 dB at
+       ff_hot) and the crossing there (7.7 MHz at ss_hot) stay in the
+       pending list with their attempts (notes, sections 22 and 23).
    * - G2
      - The held quiescent current with 30 fixed-seed mismatch samples at
        ff_hot runs from 103.0 µA to 115.8 µA (σ 2.98 µA, mean + 3σ about
@@ -311,17 +325,36 @@ The runs are named as follows.
        saturation, and at ff_hot, 1.32 V the bias mirror and the input
        mirror are out by 16 mV to 73 mV.
      - minor
-     - Not taken yet. The planned fix resizes them and rechecks every
-       device with a headroom diagnostic.
-     - Open. Failing case from the review runs at commit b9b6bf0.
+     - The input mirror is gone with the folded cascode. The DA tail, the
+       converter cascode and the bias mirror are not resized yet, because
+       they belong to the copy chain and the bias of the replica loop.
+     - Open in part. ``make headroom`` writes ``doc/headroom.rst``, which
+       reads V_DS − V_DSsat of every MOS device at ss_cold, 1.08 V and
+       ff_hot, 1.32 V with the input at 0.05 V, 0.25 V and 0.35 V, and
+       names every analog device out of saturation. On the circuit of
+       commit 3ca13f3 these are MCAS (−88.6 mV) and MDT (−60.1 mV) at
+       ss_cold, and Mcb1 (−73.3 mV), Mb1 (−26.4 mV) and the diode-side
+       load cascode Mq1 (−33.7 mV) at ff_hot. Mq1 needs about 50 mV less
+       drop in Rp, which Mp1 can give (+72.8 mV there). Moutn at 0.05 V is
+       out by design, and the bias detector MDET works as a comparator.
    * - N3
      - ``make run`` prints a missed stretch row like a binding one and
        ends without a verdict line, the README has no set-up steps or
        run times, ``make layout`` hides a missing Magic in a log, and
        parts of the datasheet and its plots disagree with their runs.
      - minor
-     - Not taken yet.
-     - Open.
+     - ``make run`` now prints a stretch row as such and ends with one
+       verdict line, and keeps signoff's status for a missed binding row.
+       The README gives the set-up steps and run times, ``make layout``
+       names a missing or failing Magic on the terminal, the iq and model
+       benches run by hand say that they run under ``signoff sim``, the
+       model-margin sentence of the datasheet matches its table, and each
+       plot names its generator and the commit of its run, with both edges
+       of the step drawn.
+     - Done in part. ``tests/test_runlog.py``, ``tests/test_benches.py``
+       and ``tests/test_plots.py`` cover the verdict line, the by-hand
+       message and the plots. The pins diagnostic in the datasheet is
+       still the one from before the assembly.
    * - P1
      - In the safe state with X at vdd and Y at vss, R (200 kΩ) would
        carry 6.0 µA at tt and 7.4 µA at 1.32 V with bcs resistors,
@@ -342,9 +375,15 @@ The runs are named as follows.
        at 0.05 V, so Miller compensation from Y would halve the crossing
        there.
      - serious
-     - Not taken yet. The planned fix returns Cc and Rz to the source of
-       the Y-side cascode of a folded-cascode stage.
-     - Open.
+     - Cascode compensation was built (Cc and Rz returned to the source of
+       the Y-side cascode) and held 16.8 MHz at 0.05 V, ss_hot on the
+       schematic, but Cc loads the fold node and leaves a mode near
+       85 MHz with 4 dB to 8 dB of gain margin, so the model's settling
+       came out 14 % to 72 % fast (notes, section 18). Cc and Rz stay a
+       Miller pair from Y.
+     - Open. Range-end run: 7.7 MHz at 0.05 V, ss_hot, against 15 MHz,
+       in the pending list. The model's settling agrees within 10 % at
+       every corner.
    * - P3
      - The drift of the held current at ff_hot comes mainly from the
        battery copy chain: V_AB/(V1 − B) falls from 0.993 to 0.977 and the

@@ -178,3 +178,93 @@ a flat Via1 and a Metal2 run, and the enable cell's 0.13 µm gates are
 joined on Metal1 with no gate via. MPU at 0.15 µm width takes a gate
 contact of half its length, because a full one comes 0.16 µm from its end
 contacts (M1.b).
+
+18. Cascode compensation against the two-pole model
+---------------------------------------------------
+
+The folded-cascode stage was first built with Cc and Rz returned to the fold
+node, the source of the Y-side cascode, so that the crossing at 0.05 V does
+not lose the factor A2/(1 + A2). The loop read 60° to 76° of margin and
+16.8 MHz at 0.05 V at ss_hot on the schematic, but the model's 0.1 %
+settling came out 14 % to 72 % fast against the transistors in four sizings
+(40 µA or 50 µA fold sinks, 60u or 80u pair, Cc of 1.73 pF or 2.17 pF), so
+the locked agreement row would have turned from met to missed. Cc loads the
+fold node itself, so the local loop through Y, out, Cc and the fold node has
+a pole near gm_c/Cc (about 30 MHz) and crosses near 90 MHz with little
+phase left. The follower loop then crosses −180° near 85 MHz with only 4 dB
+to 8 dB of gain margin, and a 5 mV step at tt takes 36 ns against the
+model's 18 ns. Damping that mode needs a cascode gm near gm2·Cc²/(C_Y·C_L),
+about 3 mS, against 0.4 mS at 20 µA. Cc and Rz therefore stay a Miller pair
+from Y to the output (2.17 pF, 2 kΩ), where the follower loop keeps 20 dB to
+30 dB of gain margin. Along the way a cascode gate fed from 23 kΩ let the
+fold couple back and ring at 5 MHz, and a 2 kΩ Rz in the fold return made
+the local loop worse. The 5 pF gate capacitor Mcn on ncas dates from then.
+
+19. Fold sinks that did not track the pair
+------------------------------------------
+
+Sinks of 10u/4u fingers on the nbias line carried 61.5 µA at ss_cold
+against 40 µA at tt, because their threshold differs from the 5u/2u bias
+diode's. The self-biased load then needed more than the supply left, and
+the diode-side cascode fell to 57 mV of V_DS. The sinks are now copies of
+a local diode Mfd, which a tail unit feeds, so the load branches carry
+20 µA at every corner.
+
+20. Y floor at ff, 105 °C and the wake-up
+-----------------------------------------
+
+With 2.8 µm Moutn fingers Y sits at 0.280 V at ff_hot, code 0, with the
+output at 0.35 V, below the 0.316 V that a fold sink and its cascode need.
+1.6 µm fingers lift Y to 0.335 V, but leave V_AB at 83 mV at ss_cold, and the
+smaller Ir charges the battery so slowly that the wake-up took 5.06 µs on
+the extraction against 5 µs. Moutn and M2 now use 2.0 µm fingers, and the
+wake-up is 4.65 µs at ss_cold in the range-end run. The Y-side cascode then
+sits 7 mV inside triode at ff_hot, code 0, with the output at 0.35 V on the
+schematic, where the DC gain still reads 60 dB.
+
+21. Load gates floating in the safe state
+-----------------------------------------
+
+With on low, pcas and gp floated, and the cascoded load carried 2.2 µA
+into the Y clamp at ff_hot, twice the power-down limit. A clamp on gp
+moved 0.7 µA into Mn1 and Mf1, whose thresholds near 0.1 V at 105 °C leak
+at zero gate drive, so only pcas is clamped to vdd (MCQ), which cuts the
+load off through Mq1 and Mq2, and a switch (MSP) opens the pcas bias
+branch. The supply current with en low is 0.47 µA at ff_hot in the
+range-end run.
+
+22. DC gain at the bottom of the input range
+--------------------------------------------
+
+At 0.05 V Moutn is in triode (V_DS 50 mV) and the output stage's own gain
+is about 1, so the loop gain is gm1·R_Y. The battery's two Ir sources and
+two Ir sinks load Y with about 1.3 µS at ff_hot, and the cascode side adds
+about 1.7 µS, so R_Y stays near 0.3 MΩ and the loop gain near 35 dB to
+50 dB. Three sizings were tried: 10 µA load branches with sinks on nbias
+(35 dB to 48 dB), 20 µA branches with a local sink reference (40 dB to
+53.5 dB) and 2u/1u cascodes (35 dB to 50 dB). 55 dB needs R_Y of about
+1.8 MΩ at gm1 = 0.32 mS, so the battery's sources and sinks must be
+cascoded with their V_DSsat under Y at ff_hot, which belongs with the copy
+chain of the battery. The row stays in the pending list.
+
+23. Crossing at the bottom of the input range
+---------------------------------------------
+
+With Miller compensation the crossing at 0.05 V is gm1/(2π·Cc) ·
+A2/(1 + A2), about half of that at 0.25 V, because A2 is near 1 there. The
+cascode compensation of note 18 held 16.8 MHz at ss_hot but could not be
+kept, and a larger gm1/Cc would push the crossing at 0.25 V, ff_cold past
+the output pole. The row stays in the pending list with the Miller
+figure.
+
+24. A slow pMOS mirror against the two-pole model
+-------------------------------------------------
+
+With 20u/2u load devices and 20u/1u cascodes, the gate node gp carried
+about 1 pF, and the mirror's pole-zero pair sat near 25 MHz, inside the
+loop's crossing. The extracted step settled in 49 ns at tt and 56 ns at
+ss_hot while the fitted two-pole model gave 37 ns, so the agreement row
+read 25 % and 33 %. The load is now 10u/1u with 10u/0.5u cascodes, a
+quarter of the gate area, and the model agrees within 6.1 % at every
+corner in the range-end run. The follower's margin rose to 67.9° at worst
+(ff_hot, code 0), and the 0.1 % settling is 65.4 ns at worst (ss_hot).
