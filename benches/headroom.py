@@ -3,7 +3,6 @@
 # headroom.py    saturation margin of every MOS device
 # -----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -46,9 +45,8 @@ def deck(header, netlist, devices, nets):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = spice.signoff_inputs(
+        "headroom", "signoff sim benches/headroom.toml headroom --schematic --corner ss_cold,ff_hot")
 
     # devices from the netlists, below the instance of the cell
     top = ROOT / "netlist/isebuf.spice"

@@ -3,7 +3,6 @@
 # iq.py    production trim at 27 C, then quiescent current at the corner
 # -----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -57,18 +56,8 @@ def sweep(header, netlist, folder, name, codes):
             {code: 1e6 * values[f"output_{code}"] for code in codes})
 
 
-def signoff_inputs(bench):
-    """Corner header, netlist and run folder that signoff sim hands to a command bench."""
-    if not all(name in os.environ for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
-        print(f"{bench}.py runs under signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and "
-              f"SIGNOFF_DIR. Run it as:\n  signoff sim signoff/isebuf.toml {bench} --corner tt", file=sys.stderr)
-        sys.exit(2)
-    return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]))
-
-
 def main():
-    header, netlist, folder = signoff_inputs("iq")
+    header, netlist, folder = spice.signoff_inputs("iq", "signoff sim signoff/isebuf.toml iq --corner tt")
 
     # production trim on this process at 27 C and 1.2 V
     trim_header = spice.corner_header(header, temp=27, vdd=1.2)

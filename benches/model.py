@@ -266,7 +266,7 @@ def build(loop_data, transfer, noise, step, iq_a):
 
 
 def main():
-    header, netlist, folder = load_iq_bench().signoff_inputs("model")
+    header, netlist, folder = spice.signoff_inputs("model", "signoff sim signoff/isebuf.toml model --corner tt")
     loop_data = simulate_loop(header, netlist, folder)
     transfer, noise, step, (rise, fall) = simulate_follower(header, netlist, folder)
     code, iq_a = trimmed_current(header, netlist, folder)

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)", re.I | re.M)
@@ -64,3 +65,17 @@ def corner_header(header, temp=None, vdd=None):
     if temp is not None and f".temp {temp}" not in text or vdd is not None and f".param vdd={vdd}" not in text:
         raise SimulationError("the header has no .temp or .param vdd line to replace")
     return text
+
+
+def signoff_inputs(bench, command):
+    """Corner header, netlist and run folder that signoff sim hands to a command bench.
+
+    Run by hand, the bench has none of them, so it names the command to use
+    and exits with status 2.
+    """
+    if not all(name in os.environ for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
+        print(f"{bench}.py runs under signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+              f"SIGNOFF_DIR. Run it as:\n  {command}", file=sys.stderr)
+        sys.exit(2)
+    return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ["SIGNOFF_DIR"]))
