@@ -246,7 +246,7 @@ The figures are listed below.
      - 95.7 / 95.7
      - 103.4 / 103.4
      - 93.7 / 93.7
-   * - 0.1 % settling (ns)
+   * - 0.1 % settling, code 8 (ns)
      - ≤ 150
      - 50.0 / 48.2
      - 67.7 / 65.4
@@ -260,7 +260,7 @@ The figures are listed below.
      - –
      - –
      - –
-   * - lowest output-device current (µA)
+   * - lowest output-device current, code 8 (µA)
      - ≥ 10
      - 47.2 / 48.6
      - 49.8 / 51.0
@@ -332,7 +332,7 @@ The figures are listed below.
      - 86.3 / 83.1
      - 73.9 / 71.0
      - 75.6 / 72.4
-   * - 0.1 % settling of the range-end steps (ns)
+   * - 0.1 % settling of the range-end steps, code 8 (ns)
      - ≤ 150
      - 74.0 / 73.2
      - 110.1 / 109.9
@@ -346,7 +346,7 @@ The figures are listed below.
      - 92.6 / 92.6
      - 113.5 / 113.6
      - 105.1 / 105.1
-   * - PSRR at 1 MHz, stretch (dB)
+   * - PSRR at 1 MHz, code 8, input at 0.25 V, stretch (dB)
      - ≥ 30
      - 30.2 / 30.2
      - 30.2 / 30.5
@@ -724,7 +724,8 @@ The plot of loop gain and phase at codes 0 and 15 over the five corners,
 -------------------------
 
 The follower steps from 0.15 V to 0.35 V and back through 1 kΩ with 1 ns
-edges. The settling time is the later of the two edges to 0.1 % of the step.
+edges, at code 8 at every corner, not at the code held in section 6. The
+settling time is the later of the two edges to 0.1 % of the step.
 The peak and lowest currents of the output devices over both edges are read
 at the vddo and vsso pins. The start-up bench ramps the supply over 1 µs
 with the bias source switched on with it. Start-up ends when the output and
@@ -774,11 +775,11 @@ The settling and start-up figures are listed below.
      - 2.91
      - 944
 
-The bench ``settle_ends`` steps into both ends of the input range, each step
-to 0.1 % of its own size, and the row takes the slowest of the four. The
-two steps that end at the bottom of the range are the slowest at every
-corner, because the loop gain and the crossing are lowest there (section
-9). The figures of the same run are listed below.
+The bench ``settle_ends``, also at code 8, steps into both ends of the
+input range, each step to 0.1 % of its own size, and the row takes the
+slowest of the four. The two steps that end at the bottom of the range are
+the slowest at every corner, because the loop gain and the crossing are
+lowest there (section 9). The figures of the same run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -891,7 +892,9 @@ noise covers 100 Hz to 10 MHz.
      - 17.7
      - 55.9
 
-PSRR at 1 MHz misses its 30 dB stretch limit at ff_hot alone.
+PSRR is taken at code 8 with the input at 0.25 V, where it misses its 30 dB
+stretch limit at ff_hot alone. With the input at 0.05 V it also misses at tt
+and ss_hot.
 
 12. Model
 ---------
@@ -1175,14 +1178,18 @@ same safe state as with en low while the supply is up. The start-up bench
 ramps the supply over 1 µs and holds the bias source off for a further
 20 µs, and I(vddo) is read from the end of the ramp until the bias ramps
 in. The enable cell's own row puts the detector's release at 1.53 µA of
-bias current at tt, 0.83 µA at ss_hot and 1.25 µA at ff_hot
-(``signoff run signoff/isebuf_enable.toml``, commit e963027).
+current in the lone nbias diode of the cell's own bench at tt, 0.83 µA at
+ss_hot and 1.25 µA at ff_hot (``signoff run signoff/isebuf_enable.toml``,
+commit e963027). In the assembled buffer, on rises at a lower ibias.
 
 Several buffers can drive one sampling node of the telemetry ADC, with one
-enabled at a time. The shared-output bench puts a disabled buffer, its
-input at the other end of the range, on the output of an enabled follower,
-and the follower error over 0.05 V to 0.35 V is the same as the single
-buffer's within 0.01 mV in the range-end run.
+enabled at a time. The figures of section 4 are for the specification's load
+alone. Each disabled buffer on the node adds its output capacitance to that
+load and lowers the unity-gain frequency, which falls below 15 MHz at ss_hot
+with three disabled buffers. The shared-output bench puts a disabled
+buffer, its input at the other end of the range, on the output of an
+enabled follower, and the follower error over 0.05 V to 0.35 V is the same
+as the single buffer's within 0.01 mV in the range-end run.
 
 14. Layout
 ----------

@@ -10,7 +10,9 @@ output stages for CMOS op-amps", ESSCIRC 2002, section 3), whose quiescent
 current is set by a replica loop and trimmed by four static bits. A static
 enable pin turns every branch off and leaves the output high-impedance, so
 several buffers can share one sampling node, and the same safe state holds
-while the bias current is missing.
+while the bias current is missing. Each disabled buffer on the node adds its
+output capacitance to the load, and with three of them the unity-gain
+frequency falls below 15 MHz at ss_hot.
 
 ## 1. Block diagram
 
@@ -94,8 +96,8 @@ beside each figure.
 | quiescent current at code 8, untrimmed (stretch) | 85 to 115 µA | 113.6 µA | ff_hot | met, extracted |
 | input offset, mean ± 3σ of 30 samples | within ±9 mV | −4.00 mV | tt | met, schematic (`--schematic`, same circuit) |
 | input offset, mean ± 3σ of 30 samples | within ±9 mV | −3.27 mV | tt | met, extracted |
-| 0.1 % settling, 0.15 V to 0.35 V step | ≤ 150 ns | 65.4 ns | ss_hot | met, extracted |
-| lowest output-device current in the step | ≥ 10 µA | 43.2 µA | ss_cold | met, extracted |
+| 0.1 % settling, 0.15 V to 0.35 V step, code 8 | ≤ 150 ns | 65.4 ns | ss_hot | met, extracted |
+| lowest output-device current in the step, code 8 | ≥ 10 µA | 43.2 µA | ss_cold | met, extracted |
 | total supply current, highest code | ≤ 400 µA | 242.8 µA | tt | met, extracted |
 | follower error, 0.05 V to 0.35 V | ≤ 9 mV | 2.06 mV | ff_hot | met, extracted |
 | replica loop phase margin, every code | ≥ 55° | 59.9° | ff_cold, code 0 | met, extracted |
@@ -105,14 +107,14 @@ beside each figure.
 | DC gain at 0.05 V and 0.35 V input, code 8 (project row) | ≥ 55 dB | 38.2 dB | ff_hot, 0.05 V | missed, pending, extracted |
 | unity-gain frequency at 0.05 V and 0.35 V input, code 8 (project row) | ≥ 15 MHz | 7.69 MHz | ss_hot, 0.05 V | missed, pending, extracted |
 | phase margin at 0.05 V and 0.35 V input, code 8 (project row) | ≥ 55° | 71.0° | ff_hot, 0.35 V | met, extracted |
-| 0.1 % settling of four steps at the range ends (project row) | ≤ 150 ns | 109.9 ns | ss_hot | met, extracted |
+| 0.1 % settling of four steps at the range ends, code 8 (project row) | ≤ 150 ns | 109.9 ns | ss_hot | met, extracted |
 | supply current with en low (project row) | ≤ 1 µA | 0.47 µA | ff_hot | met, extracted |
 | output leakage with en low, out at 0.05 V and 0.35 V (project row) | ≤ 1 µA | 0.24 µA | ff_hot | met, extracted |
 | wake-up from en rising to 0.1 % (project row) | ≤ 5 µs | 4.65 µs | ss_cold | met, extracted |
 | I(vddo) with the bias held off for 20 µs (project row) | ≤ 10 µA | 0.054 µA | ff_hot | met, extracted |
 | start-up once the late bias arrives (project row) | ≤ 10 µs | 4.08 µs | ss_cold | met, extracted |
 | follower error with a disabled buffer on the output (project row) | ≤ 9 mV | 2.06 mV | ff_hot | met, extracted |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted |
+| PSRR at 1 MHz, code 8, input at 0.25 V (stretch) | ≥ 30 dB | 29.1 dB | ff_hot | missed, extracted |
 | THD from the model (stretch) | ≤ −60 dB | −66.8 dB | ss_hot | met, model |
 | trim estimate error (budget, stretch row) | within ±3 µA | +4.44 µA | ff_hot (−4.22 µA on ss) | missed, extracted |
 
