@@ -894,7 +894,8 @@ noise covers 100 Hz to 10 MHz.
 
 PSRR is taken at code 8 with the input at 0.25 V, where it misses its 30 dB
 stretch limit at ff_hot alone. With the input at 0.05 V it also misses at tt
-and ss_hot.
+and ss_hot (the same bench with the input moved, on the extraction at commit
+da4e1c6, outside the sign-off).
 
 12. Model
 ---------
@@ -1180,13 +1181,16 @@ ramps the supply over 1 µs and holds the bias source off for a further
 in. The enable cell's own row puts the detector's release at 1.53 µA of
 current in the lone nbias diode of the cell's own bench at tt, 0.83 µA at
 ss_hot and 1.25 µA at ff_hot (``signoff run signoff/isebuf_enable.toml``,
-commit e963027). In the assembled buffer, on rises at a lower ibias.
+commit e963027). In the assembled buffer, on rises at a lower ibias (ibias
+swept up with en high, on the extraction at commit da4e1c6, outside the
+sign-off).
 
 Several buffers can drive one sampling node of the telemetry ADC, with one
 enabled at a time. The figures of section 4 are for the specification's load
 alone. Each disabled buffer on the node adds its output capacitance to that
 load and lowers the unity-gain frequency, which falls below 15 MHz at ss_hot
-with three disabled buffers. The shared-output bench puts a disabled
+with three disabled buffers (double injection on the extraction at commit
+da4e1c6, outside the sign-off). The shared-output bench puts a disabled
 buffer, its input at the other end of the range, on the output of an
 enabled follower, and the follower error over 0.05 V to 0.35 V is the same
 as the single buffer's within 0.01 mV in the range-end run.

@@ -12,7 +12,7 @@ enable pin turns every branch off and leaves the output high-impedance, so
 several buffers can share one sampling node, and the same safe state holds
 while the bias current is missing. Each disabled buffer on the node adds its
 output capacitance to the load, and with three of them the unity-gain
-frequency falls below 15 MHz at ss_hot.
+frequency falls below 15 MHz at ss_hot (datasheet, section 13).
 
 ## 1. Block diagram
 
